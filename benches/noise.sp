@@ -1,0 +1,30 @@
+* LNA noise figure from a 50 ohm source at 290 K, noiseless 100 ohm load
+.param vdd=1.5
+.include ../netlist/lna.sp
+
+vsupply vdd 0 {vdd}
+vte tein 0 0
+rte tein te 100
+
+* PORTS
+* The source resistor is held at 290 K whatever the die temperature.
+vsource source 0 dc 0 ac 1
+rsource source rfin 50 temp=16.85
+cpad rfin 0 30f
+rloadp outp 0 50 noisy=0
+rloadn outn 0 50 noisy=0
+cloadp outp 0 20f
+cloadn outn 0 20f
+vtx sourcetx 0 0
+rtx sourcetx tx 50
+xdut rfin outp outn tx te det vdd 0 lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+noise v(outp,outn) vsource lin 29 57e9 64e9
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

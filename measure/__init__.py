@@ -1,0 +1,3 @@
+from . import noise, sparams, spicedata, testmode, transient
+
+__all__ = ["noise", "sparams", "spicedata", "testmode", "transient"]

@@ -1,0 +1,17 @@
+* Degenerated cascode. Lg, Le1, Lint, Lb2 and Ld1 are coils outside the core.
+.subckt stage1 b1 e1 c1 e2 b2 c2 bias1 vss
+
+* INPUT DEVICE
+* Nx = 8 at 4.5 mA is 0.56 mA per Nx, near the minimum noise figure at 85 C
+xq1 c1 b1 e1 vss npn13G2 Nx=8
+
+* BASE CHOKE
+* 1.5 kohm keeps the choke drop near 10 mV and its noise 0.1 dB below the source
+xrch1 bias1 b1 vss rppd w=0.5u l=2.6u
+
+* CASCODE
+* two Nx = 9 devices keep Q2 near 1 mA for each Nx = 4, so its VBE stays low enough
+* for the Q1 headroom at 1.425 V and -20 C
+xq2a c2 b2 e2 vss npn13G2 Nx=9
+xq2b c2 b2 e2 vss npn13G2 Nx=9
+.ends stage1

@@ -1,0 +1,8 @@
+npn13G2 sweep against collector current density, hbt_wcs at 85 C
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
+.control
+set corner = wcs
+set temps = ( 85 )
+.endc
+.include npn_bench.inc
+.end
