@@ -44,6 +44,22 @@ def output_amplitude(ratio, temp_c, k):
     return thermal_voltage(temp_c) * i0_inverse(ratio) / k
 
 
+def detector_k(ratio, temp_c, amplitude):
+    """The constant k that maps a known amplitude a side to its detector ratio."""
+    amplitude = _checks.positive_scalar(amplitude, "amplitude")
+    return thermal_voltage(temp_c) * i0_inverse(ratio) / amplitude
+
+
+def coupler_ratio_db(vout_test, vout_normal):
+    """Tone from tx against a 50 ohm source of the same EMF at rfin, in dB."""
+    test = abs(complex(vout_test))
+    normal = abs(complex(vout_normal))
+    for name, value in (("vout_test", test), ("vout_normal", normal)):
+        if not math.isfinite(value) or value == 0.0:
+            raise ValueError(f"{name} must be finite and non-zero, got {value!r}")
+    return 20.0 * math.log10(test / normal)
+
+
 def estimate_gain_db(ratio, temp_c, k, tone_dbm, coupler_db):
     """Test-mode gain: differential output power over the coupled input power."""
     tone_dbm = _checks.finite_scalar(tone_dbm, "tone_dbm")

@@ -1,5 +1,5 @@
 npn13G2 sweep against collector current density, hbt_typ at 27 C and 85 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib cornerHBT.lib hbt_typ
 .control
 set corner = typ
 set temps = ( 27 85 )

@@ -1,5 +1,5 @@
 npn13G2 sweep against collector current density, hbt_wcs at 85 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
+.lib cornerHBT.lib hbt_wcs
 .control
 set corner = wcs
 set temps = ( 85 )

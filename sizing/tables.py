@@ -26,11 +26,6 @@ NOISE_FREQUENCIES = (57e9, 60.5e9, 64e9)
 NOISE_SOURCES = 7
 FT_FREQUENCY = 20e9
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
-"""
 
 
 def frequency_tag(frequency):
@@ -49,6 +44,21 @@ for _f in NOISE_FREQUENCIES:
 
 class SweepError(RuntimeError):
     pass
+
+
+def spiceinit(pdk_root=None):
+    """The run folder's .spiceinit, with the kit found through PDK_ROOT."""
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    ngspice = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    for needed in ("models/cornerHBT.lib", "osdi/psp103.osdi", "osdi/r3_cmc.osdi"):
+        if not (ngspice / needed).is_file():
+            raise SweepError(f"{ngspice / needed} is missing, check PDK_ROOT")
+    return (f"set num_threads=1\n"
+            f"set ng_nomodcheck\n"
+            f"setcs sourcepath = ( $sourcepath {ngspice / 'models'} )\n"
+            f"osdi '{ngspice / 'osdi' / 'psp103.osdi'}'\n"
+            f"osdi '{ngspice / 'osdi' / 'r3_cmc.osdi'}'\n")
 
 
 # NOISE PARAMETERS
@@ -312,28 +322,21 @@ def read_table(path):
 
 def run_sweeps(run_folder):
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / ".spiceinit").write_text(SPICEINIT)
+    (run_folder / ".spiceinit").write_text(spiceinit())
     environment = dict(os.environ, PDK="ihp-sg13g2")
 
-    # both decks at once, each single-threaded
-    processes = {}
-    for deck in DECKS:
-        stdout = open(run_folder / f"{Path(deck).stem}.log", "w")
-        stderr = open(run_folder / f"{Path(deck).stem}.err", "w")
-        process = subprocess.Popen(["ngspice", "-b", str(SIZING / deck)], cwd=run_folder,
-                                   env=environment, stdout=stdout, stderr=stderr)
-        processes[deck] = (process, stdout, stderr)
-    for deck, (process, stdout, stderr) in processes.items():
-        code = process.wait(timeout=600)
-        stdout.close()
-        stderr.close()
-        if code != 0:
-            raise SweepError(f"ngspice exited with {code} on {deck}, see {run_folder}")
-
+    # one deck at a time, each single-threaded
     logs = {}
     for deck in DECKS:
-        logs[deck] = ((run_folder / f"{Path(deck).stem}.log").read_text(),
-                      (run_folder / f"{Path(deck).stem}.err").read_text())
+        stdout_path = run_folder / f"{Path(deck).stem}.log"
+        stderr_path = run_folder / f"{Path(deck).stem}.err"
+        with open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
+            code = subprocess.run(["ngspice", "-b", str(SIZING / deck)], cwd=run_folder,
+                                  env=environment, stdout=stdout, stderr=stderr,
+                                  timeout=1800).returncode
+        if code != 0:
+            raise SweepError(f"ngspice exited with {code} on {deck}, see {run_folder}")
+        logs[deck] = (stdout_path.read_text(), stderr_path.read_text())
     return logs
 
 

@@ -6,6 +6,8 @@ import pytest
 from scipy import special
 
 from measure.testmode import (
+    coupler_ratio_db,
+    detector_k,
     estimate_gain_db,
     i0_inverse,
     output_amplitude,
@@ -117,3 +119,22 @@ def test_write_table_checks(tmp_path):
     with pytest.raises(ValueError, match="generator"):
         write_table(path, {57: {"k": 1.0}, 60.5: {"k": 1.0}, 64: {"k": 1.0}}, "")
     assert not path.exists()
+
+
+def test_detector_k_inverts_the_estimate():
+    amplitude = output_amplitude(1.2, 27.0, 0.98)
+    assert detector_k(1.2, 27.0, amplitude) == pytest.approx(0.98, rel=1e-12)
+    assert detector_k(1.2, 27.0, 2 * amplitude) == pytest.approx(0.49, rel=1e-12)
+    with pytest.raises(ValueError):
+        detector_k(1.2, 27.0, 0.0)
+    with pytest.raises(ValueError):
+        detector_k(0.9, 27.0, 0.02)
+
+
+def test_coupler_ratio_db():
+    assert coupler_ratio_db(0.1, 1.0) == pytest.approx(-20.0, abs=1e-12)
+    assert coupler_ratio_db(1.0, 0.1) == pytest.approx(20.0, abs=1e-12)
+    assert coupler_ratio_db(0.3j, -0.6) == pytest.approx(-6.0206, abs=1e-4)
+    for bad in ((0.0, 1.0), (1.0, 0.0), (float("nan"), 1.0)):
+        with pytest.raises(ValueError):
+            coupler_ratio_db(*bad)
