@@ -26,6 +26,8 @@ NOISE_FREQUENCIES = (57e9, 60.5e9, 64e9)
 NOISE_SOURCES = 7
 FT_FREQUENCY = 20e9
 
+# psp103_nqs carries the RF MOS model types, which the netlist library also declares
+OSDI_LIBRARIES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 def frequency_tag(frequency):
@@ -51,14 +53,15 @@ def spiceinit(pdk_root=None):
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     ngspice = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    for needed in ("models/cornerHBT.lib", "osdi/psp103.osdi", "osdi/r3_cmc.osdi"):
-        if not (ngspice / needed).is_file():
-            raise SweepError(f"{ngspice / needed} is missing, check PDK_ROOT")
-    return (f"set num_threads=1\n"
-            f"set ng_nomodcheck\n"
-            f"setcs sourcepath = ( $sourcepath {ngspice / 'models'} )\n"
-            f"osdi '{ngspice / 'osdi' / 'psp103.osdi'}'\n"
-            f"osdi '{ngspice / 'osdi' / 'r3_cmc.osdi'}'\n")
+    models = ngspice / "models"
+    libraries = [ngspice / "osdi" / name for name in OSDI_LIBRARIES]
+    for needed in [models / "cornerHBT.lib"] + libraries:
+        if not needed.is_file():
+            raise SweepError(f"{needed} is missing, check PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck",
+             f"setcs sourcepath = ( $sourcepath {models} )"]
+    lines += [f"osdi '{library}'" for library in libraries]
+    return "\n".join(lines) + "\n"
 
 
 # NOISE PARAMETERS
@@ -113,9 +116,9 @@ _CHATTER_OUT = [re.compile(p) for p in (
     rf"^ Reference value :\s+{_NUMBER}$",
     r"^Note: Simulation executed from \.control section $",
 )]
-# Every first operating point at 85 C fails its plain Newton start on the
-# self-heating node and is recovered by gmin stepping, so these lines are
-# accepted. A failed stepping or a fall-back to a transient op is not.
+# Nearly every operating point of the self-heating model, at both temperatures,
+# fails its plain Newton start and is recovered by gmin stepping, so these lines
+# are accepted. A stepping that does not complete is not.
 _CHATTER_ERR = [re.compile(p) for p in (
     r"^$",
     r"^The temperature limiting function received NaN\.$",
@@ -198,6 +201,8 @@ def parse_log(stdout, stderr, corner, temperatures):
         if key not in points:
             raise SweepError(f"line {line_number}: {kind} row before its point {key}")
         if kind == "yparam":
+            if fields["freq"] in points[key]["yparam"]:
+                raise SweepError(f"line {line_number}: repeated yparam row at {fields['freq']:g} Hz")
             points[key]["yparam"][fields["freq"]] = fields
         else:
             points[key]["noise"].setdefault(fields["freq"], []).append(fields)
