@@ -1,0 +1,58 @@
+PYTHON := $(CURDIR)/.venv/bin/python
+SIGNOFF := PATH=$(CURDIR)/.venv/bin:$$PATH signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt slow_hot slow_cold fast_cold
+LOCKED_BENCHES := bias sparams noise tone loopback testoff
+RUNS := build/signoff
+
+.PHONY: setup test typical plots sizing detector stages detector-k coupler-table cputime clean
+
+# SET-UP
+setup: .venv/done
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TESTS AND SIGN-OFF
+test: setup
+	$(PYTHON) -m pytest -q tests
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# TYPICAL CORNER, EVERY BENCH
+typical: setup
+	set -e; for bench in $(LOCKED_BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0; done
+	$(MAKE) plots
+
+plots: setup
+	$(PYTHON) tools/plots.py $(RUNS) doc/plots
+
+# DEVICE TABLES AND FIRST-CUT SIZES
+sizing: setup
+	$(PYTHON) sizing/tables.py
+	$(PYTHON) sizing/size.py
+
+# UNLOCKED BENCHES AT FOUR CORNERS
+detector: setup
+	set -e; for corner in $(CORNERS); do $(SIGNOFF) sim signoff/lna.toml detector --corner $$corner --samples 0; done
+
+stages: setup
+	set -e; for corner in $(CORNERS); do for stage in stage1 stage2; do \
+	  $(SIGNOFF) sim signoff/lna.toml $$stage --corner $$corner --samples 0; done; done
+
+# TEST-MODE TABLES, TAKEN ONCE AT TT
+# The bench posts read these tables, so a missing table makes the first run's post
+# fail after the deck has written what the generator needs.
+detector-k: setup
+	-$(SIGNOFF) sim signoff/lna.toml detector --corner tt --samples 0
+	$(PYTHON) benches/detector.py --table $(RUNS)/lna.sim.detector/spec/detector/tt data/detector_k.csv
+
+coupler-table: setup
+	-$(SIGNOFF) sim signoff/lna.toml loopback --corner tt --samples 0
+	$(PYTHON) benches/loopback.py --table $(RUNS)/lna.sim.loopback/spec/loopback/tt data/coupler_table.csv
+
+cputime: setup
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2
+
+clean:
+	rm -rf build
