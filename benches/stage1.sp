@@ -19,8 +19,8 @@ xlg g1 b1 0 coil l=225p
 xle1 e1 0 0 coil l=41p
 xdut b1 e1 c1 e2 b2 c2 bias1 0 stage1
 xlint c1 e2 0 coil l=15p
-xlb2 vcas b2 0 coil l=30p
-xld1 vdd c2 0 coil l=54p
+xlb2 vcas b2 0 coil l=10p
+xld1 vdd c2 0 coil l=50p
 
 * NEXT STAGE
 * Stage two with its collector held at vdd, so only its input loads c2.

@@ -17,8 +17,8 @@ xwires rfin g1 b1 e1 c1 e2 b2 c2 e3 c3 outp outn vss wires
 xlg g1 b1 vss coil l=225p
 xle1 e1 vss vss coil l=41p
 xlint c1 e2 vss coil l=15p
-xlb2 vcas b2 vss coil l=30p
-xld1 vdd c2 vss coil l=54p
+xlb2 vcas b2 vss coil l=10p
+xld1 vdd c2 vss coil l=50p
 xle3 e3 vss vss coil l=12p
 xbalun c3 vdd outp outn vss vss balun lp=72p k=0.75 khalf=0.6
 .ends reference

@@ -15,11 +15,11 @@ xrbp dref bp vss rppd w=0.5u l=9.5u b=1
 xrbn dref bn vss rppd w=0.5u l=9.5u b=1
 
 * COUPLING
-* About 14 fF against 5.9 fF of base. A 200 fF coupler put the whole base on the
+* About 10 fF against 5.9 fF of base. A 200 fF coupler put the whole base on the
 * outputs and shifted the gain by 0.27 dB, so the divider is taken small and its
 * value (with the detector law) is measured as k.
-xcdp outp bp cap_cmim w=3u l=3u
-xcdn outn bn cap_cmim w=3u l=3u
+xcdp outp bp cap_cmim w=2.5u l=2.5u
+xcdn outn bn cap_cmim w=2.5u l=2.5u
 
 * DETECTOR PAIR
 xqdp det bp vss vss npn13G2 Nx=1

@@ -14,8 +14,8 @@ xle1 e1 vss vss coil l=41p
 
 * STAGE ONE
 xlint c1 e2 vss coil l=15p
-xlb2 vcas b2 vss coil l=30p
-xld1 vdd c2 vss coil l=54p
+xlb2 vcas b2 vss coil l=10p
+xld1 vdd c2 vss coil l=50p
 
 * STAGE TWO
 xle3 e3 vss vss coil l=12p

@@ -10,7 +10,10 @@ xrgate te gsw vss rppd w=0.5u l=19u
 * the smallest drawn cmim, about 2 fF, for near -35 dBm at the open pad
 xccpl cpl rfin cap_cmim w=1.14u l=1.14u
 
-* PAD BLEED
-* gives the pad node its DC path when the tester leaves rfin open
-xrbl rfin vss vss rppd w=0.5u l=19u
+* TERMINATION
+* About 50 ohm on, so the coupler current sees the 50 ohm that a source would
+* give, whatever the amplifier's input impedance. It is also the DC path of the
+* pad when the tester leaves rfin open, so no bleed resistor is fitted, because a
+* 10 kohm rppd bleed cost 0.04 dB of gain through its own capacitance.
+xmterm rfin gsw vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.4p as=2.4p pd=22u ps=22u
 .ends loopback

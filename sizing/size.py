@@ -82,6 +82,8 @@ def instance_parameters(text, name, source="netlist"):
         key, separator, value = token.partition("=")
         if not separator:
             continue
+        if key.lower() in parameters:
+            raise SizingError(f"{source}: {name} sets {key} twice")
         try:
             parameters[key.lower()] = spice_number(value)
         except SizingError:
@@ -293,7 +295,8 @@ def load_tables(folder=BUILD):
         records = read_table(table_path(corner, temperature, folder))
         for nx in NX_VALUES:
             if len(_rows(records, nx)) < 8:
-                raise SizingError(f"{table_path(corner, temperature, folder)}: too few rows at Nx = {nx}")
+                path = table_path(corner, temperature, folder)
+                raise SizingError(f"{path}: too few rows at Nx = {nx}")
         loaded[(corner, temperature)] = records
     return loaded
 
@@ -336,7 +339,8 @@ def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
     values["q3_nx"] = [round(instance_parameter(stage2, n, "nx", "stage2.sp")) for n in ("xq3a", "xq3b")]
     values["detector_nx"] = round(instance_parameter(detector, "xqdp", "nx", "detector.sp"))
 
-    values["coil_feed"] = element_value(coil, "lfeeda", "coil.sp") + element_value(coil, "lfeedb", "coil.sp")
+    values["coil_feed"] = (element_value(coil, "lfeeda", "coil.sp")
+                           + element_value(coil, "lfeedb", "coil.sp"))
     values["balun_feed"] = element_value(balun, "lfeedp", "balun.sp")
     values["pad"] = element_value(bench, "cpad", "sparams.sp")
     values["load"] = element_value(bench, "cloadp", "sparams.sp")
@@ -386,21 +390,21 @@ def netlist_currents(run_folder=BUILD / "run"):
 def first_cut(records, netlist):
     """Hand sizing from one device table. Inductances are totals, feeds included."""
     centre, low, high = frequency_tag(BAND_CENTRE), frequency_tag(BAND_LOW), frequency_tag(BAND_HIGH)
-    size = {}
+    cut = {}
 
     # stage one
     q1_nx, q1_density = input_device(records, BAND_CENTRE)
     i1 = q1_nx * q1_density
-    size.update(q1_nx=q1_nx, q1_density=q1_density, i1=i1,
+    cut.update(q1_nx=q1_nx, q1_density=q1_density, i1=i1,
                 q1_nfmin=at_density(records, q1_nx, q1_density, f"nfmin_db_{centre}"))
     q2_nx = cascode_nx(i1)
     q2_density = i1 / (CASCODE_DEVICES * q2_nx)
-    size.update(q2_nx=q2_nx, q2_density=q2_density)
+    cut.update(q2_nx=q2_nx, q2_density=q2_density)
 
     # stage two
     q3_density = ft_knee(records, OUTPUT_NX)
     i3 = OUTPUT_DEVICES * OUTPUT_NX * q3_density
-    size.update(q3_nx=OUTPUT_NX, q3_density=q3_density, i3=i3)
+    cut.update(q3_nx=OUTPUT_NX, q3_density=q3_density, i3=i3)
 
     def q1(column):
         return at_density(records, q1_nx, q1_density, column)
@@ -412,37 +416,38 @@ def first_cut(records, netlist):
         return OUTPUT_DEVICES * at_density(records, OUTPUT_NX, q3_density, column)
 
     # input match
-    size["le1"] = degeneration_for_resistance(SOURCE_RESISTANCE, q1("ft_ghz") * 1e9)
+    cut["le1"] = degeneration_for_resistance(SOURCE_RESISTANCE, q1("ft_ghz") * 1e9)
     cpi1 = q1("cpi_ff") * 1e-15
-    size["lg"] = input_loop_inductance(BAND_CENTRE, netlist["cin"], cpi1, netlist["pad"]) - size["le1"]
+    cut["lg"] = input_loop_inductance(BAND_CENTRE, netlist["cin"], cpi1, netlist["pad"]) - cut["le1"]
 
     # cascode
     gm2 = q2("gm_ms") * 1e-3
     ft2 = at_density(records, q2_nx, q2_density, "ft_ghz") * 1e9
     middle = (capacitance_from_susceptance(q1(f"y22_im_{centre}"), BAND_CENTRE)
               + q2("cpi_ff") * 1e-15)
-    size["lint"] = interstage_inductance(middle, gm2)
-    size["lb2"] = cascode_base_limit(ft2, gm2, STABILITY_TOP)
+    cut["lint"] = interstage_inductance(middle, gm2)
+    cut["lb2"] = cascode_base_limit(ft2, gm2, STABILITY_TOP)
 
     # stage-one load and coupling
     q3_input = capacitance_from_susceptance(q3(f"y11_im_{low}"), BAND_LOW)
-    size["cc"] = COUPLING_RATIO * capacitance_from_susceptance(q3(f"y11_im_{centre}"), BAND_CENTRE)
-    c2 = capacitance_from_susceptance(q2(f"y22_im_{low}"), BAND_LOW) + series_capacitance(size["cc"], q3_input)
-    size["ld1"] = resonant_inductance(BAND_LOW, c2)
+    cut["cc"] = COUPLING_RATIO * capacitance_from_susceptance(q3(f"y11_im_{centre}"), BAND_CENTRE)
+    c2 = (capacitance_from_susceptance(q2(f"y22_im_{low}"), BAND_LOW)
+          + series_capacitance(cut["cc"], q3_input))
+    cut["ld1"] = resonant_inductance(BAND_LOW, c2)
 
     # stage two and balun
-    size["le3"] = degeneration_for_transconductance(BAND_CENTRE, q3("gm_ms") * 1e-3)
+    cut["le3"] = degeneration_for_transconductance(BAND_CENTRE, q3("gm_ms") * 1e-3)
 
     # The detector pair idles near 10 uA, below the sweep, so its base is taken from
     # the smallest table device at the lowest density.
     lowest = min(r["density_ma"] for r in records)
     detector_base = netlist["detector_nx"] / 2.0 * (at_density(records, 2, lowest, "cpi_ff")
                                                     + at_density(records, 2, lowest, "cmu_ff")) * 1e-15
-    size["detector"] = series_capacitance(netlist["detector_coupling"], detector_base)
+    cut["detector"] = series_capacitance(netlist["detector_coupling"], detector_base)
     c3 = (capacitance_from_susceptance(q3(f"y22_im_{high}"), BAND_HIGH)
-          + reflected_capacitance(netlist["load"] + size["detector"]))
-    size["lp"] = resonant_inductance(BAND_HIGH, c3)
-    return size
+          + reflected_capacitance(netlist["load"] + cut["detector"]))
+    cut["lp"] = resonant_inductance(BAND_HIGH, c3)
+    return cut
 
 
 def netlist_figures(records, netlist, i1, i3):
@@ -458,7 +463,7 @@ def netlist_figures(records, netlist, i1, i3):
 
 # REPORT
 
-def report_rows(size, netlist, figures, i1, i3, constants):
+def report_rows(cut, netlist, figures, i1, i3, constants):
     coil, feed = netlist["coil_feed"], netlist["balun_feed"]
 
     def ph(value):
@@ -475,44 +480,46 @@ def report_rows(size, netlist, figures, i1, i3, constants):
             return " + ".join(str(n) for n in nx_list)
         return pair(len(nx_list), nx_list[0])
 
-    cc_side = cmim_side(size["cc"], constants) * 1e6
+    cc_side = cmim_side(cut["cc"], constants) * 1e6
     return [
-        ("Q1", "Nx", str(size["q1_nx"]), str(netlist["q1_nx"]),
+        ("Q1", "Nx", str(cut["q1_nx"]), str(netlist["q1_nx"]),
          "Re Zopt nearest 50 ohm at the noise optimum"),
-        ("Q1 density", "mA/Nx", f"{size['q1_density']:.3f}", f"{figures['q1_density']:.3f}",
+        ("Q1 density", "mA/Nx", f"{cut['q1_density']:.3f}", f"{figures['q1_density']:.3f}",
          "lowest NFmin at 60.5 GHz"),
-        ("I1", "mA", f"{size['i1']:.2f}", f"{i1:.2f}", "Nx x density"),
-        ("Q1 NFmin", "dB", f"{size['q1_nfmin']:.2f}", f"{figures['q1_nfmin']:.2f}", "60.5 GHz"),
-        ("Q2", "Nx", pair(CASCODE_DEVICES, size["q2_nx"]), devices(netlist["q2_nx"]),
+        ("I1", "mA", f"{cut['i1']:.2f}", f"{i1:.2f}", "Nx x density"),
+        ("Q1 NFmin", "dB", f"{cut['q1_nfmin']:.2f}", f"{figures['q1_nfmin']:.2f}", "60.5 GHz"),
+        ("Q2", "Nx", pair(CASCODE_DEVICES, cut["q2_nx"]), devices(netlist["q2_nx"]),
          "1 mA for each Nx = 4"),
-        ("Q2 density", "mA/Nx", f"{size['q2_density']:.3f}", f"{figures['q2_density']:.3f}", ""),
-        ("Q3", "Nx", pair(OUTPUT_DEVICES, size["q3_nx"]), devices(netlist["q3_nx"]), "fixed"),
-        ("Q3 density", "mA/Nx", f"{size['q3_density']:.3f}", f"{figures['q3_density']:.3f}",
+        ("Q2 density", "mA/Nx", f"{cut['q2_density']:.3f}", f"{figures['q2_density']:.3f}",
+         "I1 over both"),
+        ("Q3", "Nx", pair(OUTPUT_DEVICES, cut["q3_nx"]), devices(netlist["q3_nx"]), "fixed"),
+        ("Q3 density", "mA/Nx", f"{cut['q3_density']:.3f}", f"{figures['q3_density']:.3f}",
          f"fT at {FT_FRACTION:.0%} of its peak"),
-        ("I3", "mA", f"{size['i3']:.2f}", f"{i3:.2f}", ""),
-        ("Le1", "pH", ph(size["le1"] - coil), ph(netlist["le1"]), "wT Le1 = 50 ohm"),
-        ("Lg", "pH", ph(size["lg"] - coil), ph(netlist["lg"]),
+        ("I3", "mA", f"{cut['i3']:.2f}", f"{i3:.2f}", "both devices"),
+        ("Le1", "pH", ph(cut["le1"] - coil), ph(netlist["le1"]), "wT Le1 = 50 ohm"),
+        ("Lg", "pH", ph(cut["lg"] - coil), ph(netlist["lg"]),
          "loop with pad, Cin and Cpi resonant at 60.5 GHz"),
-        ("Lint", "pH", ph(size["lint"] - coil), ph(netlist["lint"]), "sqrt(Lint/C) = 1/gm2"),
-        ("Lb2", "pH", "<= " + ph(size["lb2"] - coil), ph(netlist["lb2"]),
+        ("Lint", "pH", ph(cut["lint"] - coil), ph(netlist["lint"]), "sqrt(Lint/C) = 1/gm2"),
+        ("Lb2", "pH", "<= " + ph(cut["lb2"] - coil), ph(netlist["lb2"]),
          "Re Ze2 > 0 up to 100 GHz, at most 100 pH"),
-        ("Ld1", "pH", ph(size["ld1"] - coil), ph(netlist["ld1"]), "c2 node resonant at 57 GHz"),
-        ("Cc", "fF", ff(size["cc"]), ff(netlist["cc"]), f"4 x Q3 input, {cc_side:.1f} um square cmim"),
-        ("Le3", "pH", ph(size["le3"] - coil), ph(netlist["le3"]), "w Le3 = 1/gm3 at 60.5 GHz"),
-        ("balun lp", "pH", ph(size["lp"] - feed), ph(netlist["lp"]), "c3 node resonant at 64 GHz"),
+        ("Ld1", "pH", ph(cut["ld1"] - coil), ph(netlist["ld1"]), "c2 node resonant at 57 GHz"),
+        ("Cc", "fF", ff(cut["cc"]), ff(netlist["cc"]), f"4 x Q3 input, {cc_side:.1f} um square cmim"),
+        ("Le3", "pH", ph(cut["le3"] - coil), ph(netlist["le3"]), "w Le3 = 1/gm3 at 60.5 GHz"),
+        ("balun lp", "pH", ph(cut["lp"] - feed), ph(netlist["lp"]), "c3 node resonant at 64 GHz"),
     ]
 
 
-def format_report(rows, size, netlist):
+def format_report(rows, cut, netlist):
     header = ("quantity", "unit", "derived", "netlist", "basis")
     widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(4)]
     lines = [
-        "First-cut sizes from the npn13G2 table at 85 C, hbt_wcs, against the netlist.",
+        f"First-cut sizes from the npn13G2 table at {DESIGN_TABLE[1]:g} C, hbt_{DESIGN_TABLE[0]}, "
+        "against the netlist.",
         f"Coil values are the coil l parameter, less {netlist['coil_feed'] * 1e12:.0f} pH of coil "
         f"feeds ({netlist['balun_feed'] * 1e12:.0f} pH on the balun primary).",
         "Netlist currents are from an operating point of lna.sp at tt, 27 C and 1.5 V.",
         f"Inputs: pad {netlist['pad'] * 1e15:.0f} fF, Cin {netlist['cin'] * 1e15:.0f} fF, "
-        f"load {netlist['load'] * 1e15:.0f} fF and detector {size['detector'] * 1e15:.1f} fF a side, "
+        f"load {netlist['load'] * 1e15:.0f} fF and detector {cut['detector'] * 1e15:.1f} fF a side, "
         f"balun k = {netlist['k']:g} (sized as 1:2 ideal).",
         "",
     ]
@@ -530,13 +537,13 @@ def main():
         netlist = netlist_values(constants=constants)
         i1, i3 = netlist_currents()
         records = loaded[DESIGN_TABLE]
-        size = first_cut(records, netlist)
+        cut = first_cut(records, netlist)
         figures = netlist_figures(records, netlist, i1, i3)
-        rows = report_rows(size, netlist, figures, i1, i3, constants)
-    except (SizingError, SweepError, OSError, subprocess.SubprocessError) as error:
+        rows = report_rows(cut, netlist, figures, i1, i3, constants)
+    except (SizingError, SweepError, ValueError, OSError, subprocess.SubprocessError) as error:
         print(f"size.py: {error}", file=sys.stderr)
         return 1
-    print(format_report(rows, size, netlist))
+    print(format_report(rows, cut, netlist))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"\nngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s")
     return 0
