@@ -1,7 +1,7 @@
 PYTHON := $(CURDIR)/.venv/bin/python
 SIGNOFF := PATH=$(CURDIR)/.venv/bin:$$PATH signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt slow_hot slow_cold fast_cold
+CORNERS := tt,slow_hot,slow_cold,fast_cold
 LOCKED_BENCHES := bias sparams noise tone loopback testoff
 RUNS := build/signoff
 
@@ -33,12 +33,12 @@ sizing: setup
 	$(PYTHON) sizing/size.py
 
 # UNLOCKED BENCHES AT FOUR CORNERS
+# Each corner's figures are in build/signoff/lna.sim.BENCH/spec/BENCH/CORNER/post.log.
 detector: setup
-	set -e; for corner in $(CORNERS); do $(SIGNOFF) sim signoff/lna.toml detector --corner $$corner --samples 0; done
+	$(SIGNOFF) sim signoff/lna.toml detector --corner $(CORNERS) --samples 0
 
 stages: setup
-	set -e; for corner in $(CORNERS); do for stage in stage1 stage2; do \
-	  $(SIGNOFF) sim signoff/lna.toml $$stage --corner $$corner --samples 0; done; done
+	$(SIGNOFF) sim signoff/lna.toml stage1 stage2 --corner $(CORNERS) --samples 0
 
 # TEST-MODE TABLES, TAKEN ONCE AT TT
 # The bench posts read these tables, so a missing table makes the first run's post

@@ -1,4 +1,4 @@
-* Stage one alone: 50 ohm source to c2, loaded by the input of stage two
+* Stage one alone: 50 ohm source to c2, loaded by the input of stage two, and its load impedance
 .param vdd=1.5
 .include ../netlist/stage1.sp
 .include ../netlist/stage2.sp
@@ -27,11 +27,21 @@ xld1 vdd c2 0 coil l=50p
 xnext c2 e3 vdd bias3 0 stage2
 xle3 e3 0 0 coil l=12p
 
+* LOAD PROBE
+iprobe 0 c2 dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 ac lin 161 40e9 80e9
 let response = v(c2)
 wrdata stage1.txt response
+
+* LOAD IMPEDANCE AT C2
+alter vsource acmag=0
+alter iprobe acmag=1
+ac lin 161 40e9 80e9
+let response = v(c2)
+wrdata stage1_load.txt response
 .endc
 .end

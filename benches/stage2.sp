@@ -1,4 +1,4 @@
-* Stage two alone: 50 ohm source at c2 to the 100 ohm differential load through the balun
+* Stage two alone: c2 to the 100 ohm differential load through the balun, and the load impedance at c3
 .param vdd=1.5
 .include ../netlist/stage2.sp
 .include ../netlist/bias.sp
@@ -21,11 +21,21 @@ rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
 
+* LOAD PROBE
+iprobe 0 c3 dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 ac lin 161 40e9 80e9
-let response = v(outp) - v(outn)
+let response = (v(outp) - v(outn))/v(c2)
 wrdata stage2.txt response
+
+* LOAD IMPEDANCE AT C3
+alter vsource acmag=0
+alter iprobe acmag=1
+ac lin 161 40e9 80e9
+let response = v(c3)
+wrdata stage2_load.txt response
 .endc
 .end
