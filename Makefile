@@ -5,7 +5,7 @@ CORNERS := tt,slow_hot,slow_cold,fast_cold
 LOCKED_BENCHES := bias sparams noise tone loopback testoff
 RUNS := build/signoff
 
-.PHONY: setup test typical plots sizing detector stages detector-k coupler-table cputime clean
+.PHONY: setup test typical plots sizing detector stages crossings detector-k coupler-table cputime clean
 
 # SET-UP
 setup: .venv/done
@@ -39,6 +39,14 @@ detector: setup
 
 stages: setup
 	$(SIGNOFF) sim signoff/lna.toml stage1 stage2 --corner $(CORNERS) --samples 0
+
+# CROSSINGS OF THE SPECIFIED RANGES, OUTSIDE CI
+# slow and cold is the locked slow_cold corner; fast and hot at low supply is fast_cold moved
+# to 85 C and 1.425 V; passives against transistors are the two extra corners of crossings/lna.toml.
+CROSSING_BENCHES := $(LOCKED_BENCHES) detector stage1 stage2
+crossings: setup
+	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner slow_cold,slow_passives,fast_passives --samples 0 --out build/crossings/corners
+	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner fast_cold --at temp=85 --at vdd=1.425 --samples 0 --out build/crossings/fast_hot_low
 
 # TEST-MODE TABLES, TAKEN ONCE AT TT
 # The bench posts read these tables, so a missing table makes the first run's post
