@@ -21,11 +21,12 @@ test: setup
 
 # TYPICAL CORNER, EVERY BENCH
 typical: setup
-	set -e; for bench in $(LOCKED_BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0; done
+	$(SIGNOFF) sim signoff/lna.toml $(LOCKED_BENCHES) --corner tt --samples 0 --out $(RUNS)/typical
+	cat $(RUNS)/typical/spec/table.md
 	$(MAKE) plots
 
 plots: setup
-	$(PYTHON) tools/plots.py $(RUNS) doc/plots
+	$(PYTHON) tools/plots.py $(RUNS)/typical/spec doc/plots
 
 # DEVICE TABLES AND FIRST-CUT SIZES
 sizing: setup

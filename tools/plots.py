@@ -17,12 +17,12 @@ BAND_GHZ = (57.0, 64.0)
 METADATA = {"Software": "tools/plots.py (make plots), from the schematic runs at tt"}
 
 if len(sys.argv) != 3:
-    sys.exit("usage: plots.py RUNS_FOLDER PLOTS_FOLDER")
+    sys.exit("usage: plots.py SPEC_FOLDER PLOTS_FOLDER")
 runs, plots = Path(sys.argv[1]), Path(sys.argv[2])
 plots.mkdir(parents=True, exist_ok=True)
 
 # S-PARAMETERS
-folder = runs / "lna.sim.sparams" / "spec" / "sparams" / "tt"
+folder = runs / "sparams" / "tt"
 volts = []
 for port in (1, 2, 3):
     data = read_wrdata(folder / f"sparams_mode0_port{port}.txt")
@@ -34,7 +34,7 @@ gain_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
 s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
 
 # NOISE
-data = read_wrdata(runs / "lna.sim.noise" / "spec" / "noise" / "tt" / "noise.txt")
+data = read_wrdata(runs / "noise" / "tt" / "noise.txt")
 noise_ghz = data["frequency"] / 1e9
 nf_db = noise_figure_db(data["inoise_spectrum"])
 
