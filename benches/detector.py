@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.post import dispatch  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 from measure.testmode import FREQUENCIES_GHZ, detector_k, read_table, write_table  # noqa: E402
 from measure.transient import period_mean, tone_phasor  # noqa: E402
@@ -63,9 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "--table":
-        write_typical(Path(sys.argv[2]), Path(sys.argv[3]))
-    elif len(sys.argv) == 1:
-        main()
-    else:
-        sys.exit("usage: detector.py [--table RUN_FOLDER TABLE]")
+    dispatch(sys.argv, main, write_typical)

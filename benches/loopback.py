@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.post import dispatch  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 from measure.testmode import (  # noqa: E402
     FREQUENCIES_GHZ, coupler_ratio_db, estimate_gain_db, read_table, write_table)
@@ -66,9 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "--table":
-        write_typical(Path(sys.argv[2]), Path(sys.argv[3]))
-    elif len(sys.argv) == 1:
-        main()
-    else:
-        sys.exit("usage: loopback.py [--table RUN_FOLDER TABLE]")
+    dispatch(sys.argv, main, write_typical)
