@@ -78,9 +78,11 @@ done and the run that covers it. All runs are on the schematic.
      - serious
      - The tone bench has a tone-free interval after the supply ramp (0.4 ps
        step), repeated with ``te`` high. With Lb2 at 30 pH, K was 0.74 at
-       fast_cold, so Lb2 is now 10 pH.
+       fast_cold, so Lb2 is now 10 pH. A trial with 60 pH oscillated near
+       61 GHz in test mode while the tone gain read 30.8 dB.
      - Project row ``ringing`` (``tone.ringing_mv``, at most 1 mV at c1, e2
-       and the output) at every corner.
+       and the output) at every corner, and the planted fault
+       ``tests/faults/long_cascode_coil.patch``.
    * - S2
      - With fast capacitors and the worst detector the test-mode error
        exceeds 2 dB.

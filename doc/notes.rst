@@ -59,6 +59,13 @@ Each entry gives what was seen, its cause and the fix.
 * **Stage currents in comments.** The bias and stage comments gave the planned
   4.5 mA and 6 mA. They now give the simulated currents.
 
+* **Oscillation that passes the gain rows.** A trial of the tone bench at
+  fast_cold with Lb2 raised to 60 pH oscillated near 61 GHz in test mode
+  (2.5 V peak-to-peak at the output before the tone), and the tone gain still
+  read 30.8 dB. With 150 pH it oscillated near 44 GHz in both modes and read
+  12.0 dB. The project row ``ringing`` now fails such a circuit, and the
+  planted fault ``tests/faults/long_cascode_coil.patch`` checks that it does.
+
 Stagger tuning
 --------------
 
