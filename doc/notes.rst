@@ -161,9 +161,9 @@ stage1      1.8
 stage2      1.9
 =========== ============
 
-A whole ``signoff run signoff/lna.toml`` with its fault took 18 s on 8 cores
-and 66 s of wall time (127 CPU seconds) on two cores (``taskset -c 0,1``,
-``-j 2``).
+A whole ``signoff run signoff/lna.toml`` with its two faults took 32 s on
+8 cores and 110 s of wall time (175 CPU seconds) on two cores
+(``taskset -c 0,1``, ``-j 2``).
 
 Departures from the plan
 ------------------------

@@ -53,7 +53,7 @@ The plots are from `make typical` at tt, on the schematic.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, and it is run in CI on each configuration in `signoff/`. Only a last line of SIGNOFF PASS means signed off. The run currently ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet: the model bench and its rows, the layout of `lna_core`, the layout fault and the second circuit fault. The stagger tuning is also listed there, because stage one's load resonates above the band rather than near 57 GHz (see `doc/notes.rst`).
+The project needs `signoff`, the sign-off tool installed on this machine, and it is run in CI on each configuration in `signoff/`. Only a last line of SIGNOFF PASS means signed off. The run currently ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet: the model bench and its rows, the layout of `lna_core`, the layout fault and a circuit fault that moves a figure of the model. Two circuit faults are planted and caught (`tests/faults/`). The stagger tuning is also listed there, because stage one's load resonates above the band rather than near 57 GHz (see `doc/notes.rst`).
 
 ## Use
 
