@@ -5,6 +5,9 @@ CORNERS := tt,slow_hot,slow_cold,fast_cold
 LOCKED_BENCHES := bias sparams noise tone loopback testoff
 RUNS := build/signoff
 
+# numpy would start a thread for every core on import
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: setup test typical plots sizing detector stages crossings detector-k coupler-table cputime clean
 
 # SET-UP

@@ -3,7 +3,8 @@
 .subckt detector outp outn te det vss
 
 * REFERENCE
-* (1.5 V - 0.86 V) / 64 kohm = 10 uA, the current of each detector device
+* (1.5 V - 0.86 V) / 64 kohm = 10 uA in the reference, and each detector device
+* runs 12 uA at tt
 xrref te dref vss rppd w=0.5u l=30u b=3
 xqref dref dref vss vss npn13G2 Nx=1
 xcref dref vss cap_cmim w=6u l=6u
