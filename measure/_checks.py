@@ -92,3 +92,14 @@ def restrict(axis, values, low, high):
         imag = np.interp(points, axis, values.imag)
         return points, real + 1j * imag
     return points, np.interp(points, axis, values)
+
+
+def parse_finite(text, where):
+    """A finite float from text, or a ValueError that says where it was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where} has a non-numeric value {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where} has a non-finite value {text!r}")
+    return value

@@ -43,13 +43,7 @@ def mixed_mode_two_port(network3):
     The common mode is terminated in its own reference impedance (half the
     single-ended one), so its row and column drop out.
     """
-    if not isinstance(network3, skrf.Network):
-        raise ValueError(f"expected a skrf.Network, got {type(network3).__name__}")
-    if network3.nports != 3:
-        raise ValueError(f"expected a 3-port, got {network3.nports} ports")
-    s = network3.s
-    if s.size == 0 or not np.all(np.isfinite(s)):
-        raise ValueError("the 3-port holds no or non-finite S-parameters")
+    s = _network_s(network3, 3)
 
     z0 = np.asarray(network3.z0)
     if np.any(np.abs(z0.imag) > 0.0):
@@ -81,15 +75,19 @@ def _db20(values, name):
     return 20.0 * np.log10(magnitude)
 
 
-def _two_port_s(two_port):
-    if not isinstance(two_port, skrf.Network):
-        raise ValueError(f"expected a skrf.Network, got {type(two_port).__name__}")
-    if two_port.nports != 2:
-        raise ValueError(f"expected a 2-port, got {two_port.nports} ports")
-    s = two_port.s
+def _network_s(network, nports):
+    if not isinstance(network, skrf.Network):
+        raise ValueError(f"expected a skrf.Network, got {type(network).__name__}")
+    if network.nports != nports:
+        raise ValueError(f"expected a {nports}-port, got {network.nports} ports")
+    s = network.s
     if s.size == 0 or not np.all(np.isfinite(s)):
-        raise ValueError("the 2-port holds no or non-finite S-parameters")
+        raise ValueError(f"the {nports}-port holds no or non-finite S-parameters")
     return s
+
+
+def _two_port_s(two_port):
+    return _network_s(two_port, 2)
 
 
 def figures(two_port, band=(57e9, 64e9), span=(1e9, 100e9)):

@@ -1,8 +1,9 @@
-import math
 from collections import OrderedDict
 from pathlib import Path
 
 import numpy as np
+
+from . import _checks
 
 SCALES = ("frequency", "time")
 
@@ -79,15 +80,7 @@ def read_wrdata(path):
             raise ValueError(
                 f"{path}: line {number} has {len(tokens)} values, the header names {len(names)}"
             )
-        values = []
-        for token in tokens:
-            try:
-                value = float(token)
-            except ValueError:
-                raise ValueError(f"{path}: line {number} has a non-numeric value {token!r}") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}: line {number} has a non-finite value {token!r}")
-            values.append(value)
+        values = [_checks.parse_finite(token, f"{path}: line {number}") for token in tokens]
         table.append(values)
     if not table:
         raise ValueError(f"{path}: header only, no data rows")

@@ -159,16 +159,8 @@ def read_table(path):
         key = _frequency_key(row[0].strip(), where)
         if key in table:
             raise ValueError(f"{where}: frequency {key:g} GHz appears twice")
-        values = {}
-        for column, text in zip(columns, row[1:]):
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"{where}: {column} value {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{where}: {column} value {text!r} is not finite")
-            values[column] = value
-        table[key] = values
+        table[key] = {column: _checks.parse_finite(text, f"{where}: {column}")
+                      for column, text in zip(columns, row[1:])}
 
     missing = [f for f in FREQUENCIES_GHZ if f not in table]
     if missing:
