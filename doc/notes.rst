@@ -26,39 +26,40 @@ from the first cut in these places:
 Design failures
 ---------------
 
-Each entry gives what was seen, its cause and the fix.
+Each entry gives what was seen, its cause and the fix. The figures are from
+``signoff sim`` of the bench named, on the schematic, with the circuit as it
+stood at the time.
 
-* **Detector load too large for the tone.** With a 25 kohm load the first
-  detector bench read k of 0.88, 0.84 and 0.76 at 20, 39 and 78 mV a side. At
+* **Detector load too large for the tone.** With a 25 kohm load the
+  ``detector`` bench at tt read k of 0.88, 0.84 and 0.76 at 20, 39 and 78 mV a side. At
   78 mV the ratio of 2.8 drops 1.7 V across the load, more than ``det`` has
   above the detector's VCE range. The load is now 12 kohm, which keeps ``det``
   above 0.5 V up to a ratio of 3 at 1.425 V.
 * **Detector loading over the 0.3 dB row.** A 200 fF ``Cd`` puts the whole
-  detector base (5.9 fF with its rppd feed, 0.23 mS) on each output. The
-  disabled test blocks shifted the gain by 0.31 dB at tt, 0.27 dB of it from
-  the detector. ``Cd`` is now 10 fF (2.5 um square) and the base feeds are
+  detector base (5.9 fF with its rppd feed, 0.23 mS, from an AC run of the
+  detector alone) on each output. In ``testoff`` at tt the disabled test
+  blocks shifted the gain by 0.31 dB, 0.27 dB of it from the detector. ``Cd`` is now 10 fF (2.5 um square) and the base feeds are
   10 kohm, which gives 0.20 dB at tt and 0.25 dB at fast_cold. The divider
   is then about 0.6 rather than 0.98, so it is measured together with the
   detector law as the constant k (0.567 at tt) by the detector bench.
-* **Test-mode error of 3.2 to 4.8 dB with the pad open (R1).** Without a
-  termination, the coupler drive follows |1 + Zin/50|, which moved by up to
+* **Test-mode error of 3.2 to 4.8 dB with the pad open (R1).** In
+  ``loopback`` at the four corners, without a termination, the coupler drive follows |1 + Zin/50|, which moved by up to
   4.6 dB between tt and fast_cold at 64 GHz. A te-switched termination (an
   sg13_lv NMOS of 10 um, about 50 ohm on) now holds ``rfin`` at 50 ohm in test
   mode, and the worst error over the four corners is 0.55 dB. The switch is
   also the pad's DC path at the tester, so the 10 kohm rppd bleed was removed.
   It cost 0.04 dB of loading through its own capacitance, and a longer bleed
   cost more.
-* **K of 0.74 near 64 GHz at fast_cold.** With Lb2 at 30 pH the cascode base
+* **K of 0.74 near 64 GHz at fast_cold** (``sparams``). With Lb2 at 30 pH the cascode base
   is not an AC ground, S12 rose to -31 dB and the two-port was only
   conditionally stable. Lb2 of 15 pH gave K of 2.9 and 10 pH gives 4.1. The
   same change brought the ripple at slow_hot from 4.3 dB to 2.9 dB and S11 at
   fast_cold from -6.8 dB to -9.1 dB, at a cost of 2.5 dB of gain at tt.
-* **Ripple of 2.99 dB at slow_hot.** The slow corners move the whole response
+* **Ripple of 2.99 dB at slow_hot** (``sparams``). The slow corners move the whole response
   down by about 3 GHz. Ld1 went from 54 pH to 50 pH, and the ripple at
   slow_hot is now 2.07 dB.
 * **Stage currents in comments.** The bias and stage comments gave the planned
-  4.5 mA and 6 mA. They now give the simulated currents.
-
+  4.5 mA and 6 mA. They now give the simulated currents (``bias`` at tt).
 * **Oscillation that passes the gain rows.** A trial of the tone bench at
   fast_cold with Lb2 raised to 60 pH oscillated near 61 GHz in test mode
   (2.5 V peak-to-peak at the output before the tone), and the tone gain still

@@ -27,8 +27,8 @@ xqdp det bp vss vss npn13G2 Nx=1
 xqdn det bn vss vss npn13G2 Nx=1
 
 * LOAD AND FILTER
-* 12 kohm keeps VCE above 0.5 V at 1.425 V up to a ratio of 3, which a 60 mV tone
-* a side reaches at -20 C
+* 12 kohm keeps VCE above 0.5 V at 1.425 V up to a ratio of 3, twice the highest
+* ratio that the loopback bench reads
 * 120 fF gives 1.5 ns with the load
 xrdet te det vss rppd w=0.5u l=23u
 xcdet det vss cap_cmim w=8.9u l=8.9u
