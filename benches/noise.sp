@@ -1,15 +1,18 @@
-* LNA noise figure from a 50 ohm source at 290 K, noiseless 100 ohm load
+* LNA added noise from a noiseless 50 ohm source and a noiseless 100 ohm load
 .param vdd=1.5
 .include ../netlist/lna.sp
+.include bondwire.sp
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
 vte tein 0 0
-rte tein te 100
+xte tein te bondwire
 
 * PORTS
-* The source resistor is held at 290 K whatever the die temperature.
+* The source is noiseless and its 290 K noise is added by the script, because a
+* resistor's own temperature in ngspice follows the die temperature.
 vsource source 0 dc 0 ac 1
-rsource source rfin 50 temp=16.85
+rsource source rfin 50 noisy=0
 cpad rfin 0 30f
 rloadp outp 0 50 noisy=0
 rloadn outn 0 50 noisy=0
@@ -17,7 +20,7 @@ cloadp outp 0 20f
 cloadn outn 0 20f
 vtx sourcetx 0 0
 rtx sourcetx tx 50
-xdut rfin outp outn tx te det vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna
 
 .control
 set wr_singlescale

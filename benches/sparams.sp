@@ -2,11 +2,13 @@
 .param vdd=1.5
 .param temode=0
 .include ../netlist/lna.sp
+.include bondwire.sp
 
 * SUPPLY AND TEST ENABLE
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
 vte tein 0 {vdd*temode}
-rte tein te 100
+xte tein te bondwire
 
 * PORTS
 vport1 source1 0 dc 0 ac 0
@@ -20,7 +22,7 @@ rport3 source3 outn 50
 cloadn outn 0 20f
 vtx sourcetx 0 0
 rtx sourcetx tx 50
-xdut rfin outp outn tx te det vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna
 
 .control
 set wr_singlescale
@@ -29,7 +31,9 @@ foreach mode 0 1
   alterparam temode=$mode
   reset
   op
-  print v(det) @q.xdut.xcore.xdetector.xqdp.qnpn13g2[ic] @q.xdut.xcore.xdetector.xqdn.qnpn13g2[ic]
+  let detector_drop = v(te) - v(det)
+  let replica_drop = v(te) - v(detref)
+  print detector_drop replica_drop
   foreach port 1 2 3
     alter vport1 acmag=0
     alter vport2 acmag=0

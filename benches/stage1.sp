@@ -1,33 +1,28 @@
-* Stage one alone: 50 ohm source to c2, loaded by the input of stage two, and its load impedance
+* Stage one in the assembled amplifier: gain to c2 and the load impedance at c2
 .param vdd=1.5
-.include ../netlist/stage1.sp
-.include ../netlist/stage2.sp
-.include ../netlist/bias.sp
-.include ../netlist/coil.sp
+.include ../netlist/lna.sp
+.include assembled.sp
+.include bondwire.sp
 
-vsupply vdd 0 {vdd}
+* SUPPLY AND TEST ENABLE
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
+vte tein 0 0
+xte tein te bondwire
 
-* SOURCE
+* PORTS
 vsource source 0 dc 0 ac 1
 rsource source rfin 50
 cpad rfin 0 30f
-xcin rfin g1 cap_cmim w=11.7u l=11.7u
-
-* STAGE ONE WITH ITS COILS
-xbias vdd bias1 bias3 vcas 0 bias
-xlg g1 b1 0 coil l=225p
-xle1 e1 0 0 coil l=41p
-xdut b1 e1 c1 e2 b2 c2 bias1 0 stage1
-xlint c1 e2 0 coil l=15p
-xlb2 vcas b2 0 coil l=10p
-xld1 vdd c2 0 coil l=50p
-
-* NEXT STAGE
-* Stage two with its collector held at vdd, so only its input loads c2.
-xnext c2 e3 vdd bias3 0 stage2
-xle3 e3 0 0 coil l=12p
+rtx tx 0 50
+rloadp outp 0 50
+rloadn outn 0 50
+cloadp outp 0 20f
+cloadn outn 0 20f
+xdut rfin outp outn tx te det detref vdd 0 c2 c3 assembled
 
 * LOAD PROBE
+* Stage two with its balun and load sits on c2, so Q3's Miller capacitance is in.
 iprobe 0 c2 dc 0 ac 0
 
 .control
@@ -37,7 +32,6 @@ ac lin 161 40e9 80e9
 let response = v(c2)
 wrdata stage1.txt response
 
-* LOAD IMPEDANCE AT C2
 alter vsource acmag=0
 alter iprobe acmag=1
 ac lin 161 40e9 80e9

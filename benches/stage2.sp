@@ -1,25 +1,29 @@
-* Stage two alone: c2 to the 100 ohm differential load through the balun, and the load impedance at c3
+* Stage two in the assembled amplifier with c2 driven from a low impedance: gain to the output and the load impedance at c3
 .param vdd=1.5
-.include ../netlist/stage2.sp
-.include ../netlist/bias.sp
-.include ../netlist/coil.sp
-.include ../netlist/balun.sp
+.include ../netlist/lna.sp
+.include assembled.sp
+.include bondwire.sp
 
-vsupply vdd 0 {vdd}
-xbias vdd bias1 bias3 vcas 0 bias
+* SUPPLY AND TEST ENABLE
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
+vte tein 0 0
+xte tein te bondwire
 
-* SOURCE
-vsource source 0 dc 0 ac 1
-rsource source c2 50
-
-* STAGE TWO WITH ITS COILS AND LOAD
-xdut c2 e3 c3 bias3 0 stage2
-xle3 e3 0 0 coil l=12p
-xbalun c3 vdd outp outn 0 0 balun lp=72p k=0.75 khalf=0.6
+* PORTS
+rsource rfin 0 50
+cpad rfin 0 30f
+rtx tx 0 50
 rloadp outp 0 50
 rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
+xdut rfin outp outn tx te det detref vdd 0 c2 c3 assembled
+
+* DRIVE AT C2
+* 100 pF is 0.03 ohm at 57 GHz, so c2 follows the drive and keeps its own DC level.
+vdrive drive 0 dc 0 ac 1
+cdrive drive c2 100p
 
 * LOAD PROBE
 iprobe 0 c3 dc 0 ac 0
@@ -31,8 +35,7 @@ ac lin 161 40e9 80e9
 let response = (v(outp) - v(outn))/v(c2)
 wrdata stage2.txt response
 
-* LOAD IMPEDANCE AT C3
-alter vsource acmag=0
+alter vdrive acmag=0
 alter iprobe acmag=1
 ac lin 161 40e9 80e9
 let response = v(c3)

@@ -7,12 +7,13 @@
 * -35 dBm available from 50 ohm is an EMF of sqrt(8*50*10^-6.5) = 11.25 mV
 .param emf=11.247e-3
 .include ../netlist/lna.sp
+.include bondwire.sp
 
 * SUPPLY AND TEST ENABLE
 vsupply supply 0 pwl(0 0 1n {vdd})
-rsupply supply vdd 0.1
+xvdd supply vdd bondwire
 vte tein 0 pwl(0 0 1n {vdd*temode})
-rte tein te 100
+xte tein te bondwire
 
 * SOURCE
 * The tone starts at tquiet with a 100 ps envelope ramp.
@@ -27,7 +28,7 @@ cloadp outp 0 20f
 cloadn outn 0 20f
 vtx sourcetx 0 0
 rtx sourcetx tx 50
-xdut rfin outp outn tx te det vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna
 
 .control
 set wr_singlescale

@@ -5,9 +5,10 @@ from . import _checks
 
 
 def noise_figure_db(inoise_spectrum, source_ohms=50.0, temp_k=290.0):
-    """Noise figure from ngspice input-referred noise (V/sqrt(Hz) at the source EMF).
+    """Noise figure from the ngspice input-referred added noise (V/sqrt(Hz) at the source EMF).
 
-    Only valid when the source resistor sits at temp_k and the load is noiseless.
+    The deck's source resistor and load are noiseless, and the source's own noise
+    at temp_k is added here, so the figure holds at any die temperature.
     """
     density = _checks.finite_array(inoise_spectrum, "inoise_spectrum")
     if np.any(density <= 0.0):
@@ -15,16 +16,7 @@ def noise_figure_db(inoise_spectrum, source_ohms=50.0, temp_k=290.0):
     source_ohms = _checks.positive_scalar(source_ohms, "source_ohms")
     temp_k = _checks.positive_scalar(temp_k, "temp_k")
 
-    factor = density**2 / (4.0 * constants.k * temp_k * source_ohms)
-
-    # A factor below one means the deck's source is not at temp_k or the
-    # resistance differs, so the figure would be meaningless.
-    if np.any(factor < 1.0 - 1e-6):
-        low = float(np.min(factor))
-        raise ValueError(
-            f"input noise is below the thermal noise of {source_ohms:g} ohm at "
-            f"{temp_k:g} K (ratio {low:.6g}); check the source resistance and temperature"
-        )
+    factor = 1.0 + density**2 / (4.0 * constants.k * temp_k * source_ohms)
     return 10.0 * np.log10(factor)
 
 

@@ -1,30 +1,42 @@
-* 1:2 centre-tapped transformer balun with Q = 12 at 60.5 GHz in each winding.
-* The secondary halves are sized so that the whole secondary is four times the
-* primary inductance, so the impedance ratio is 1:4 whatever their own coupling.
-.subckt balun p1 p2 outp outn ct vss lp=80p k=0.75 khalf=0.6
+* 1:2 centre-tapped transformer balun with Q = 12 at 60.5 GHz in each winding,
+* feeds included, read with the other windings open. The loss is all in series,
+* because a shunt across one winding would load the others through the coupling. The secondary halves are sized so that the whole secondary is
+* four times the primary inductance, so the impedance ratio is 1:4 whatever their
+* own coupling. The primary has a feed at each end, because the tank that Ct
+* closes at the core's c3 and vdd3 terminals runs through both.
+.subckt balun p1 p2 outp outn ct vss lp=30p k=0.75 khalf=0.6 feed=6p
 .param w0 = {2*3.14159265*60.5e9}
 .param lh = {2*lp/(1+khalf)}
+.param wholep = {lp + 2*feed}
+.param wholeh = {lh + 6p}
+
+* Feed and winding capacitance pull each Q down by about w0*C*X, so the
+* windings themselves are made that much better. The two values of C were fitted
+* to the one-port Q of this model.
+.param shuntp = {w0*1.5f*w0*wholep}
+.param qp = {(12 + sqrt(144 + 4*shuntp*(1 - shuntp)))/(2*(1 - shuntp))}
+.param shunth = {w0*4f*w0*wholeh}
+.param qh = {(12 + sqrt(144 + 4*shunth*(1 - shunth)))/(2*(1 - shunth))}
 
 * FEEDS
-lfeedp p1 np 6p
-cfeedp p1 vss 3f
+lfeedp1 p1 np1 {feed}
+cfeedp1 p1 vss 3f
+lfeedp2 np2 p2 {feed}
+cfeedp2 p2 vss 3f
 lfeedo outp no 6p
 cfeedo outp vss 3f
 lfeedn outn nn 6p
 cfeedn outn vss 3f
 
 * PRIMARY
-lpri np npr {lp}
-rpri npr p2 {w0*lp/24}
-rpshunt np p2 {24*w0*lp}
+lpri np1 npr {lp}
+rpri npr np2 {w0*wholep/qp}
 
 * SECONDARY
 lsec1 no ns1 {lh}
-rsec1 ns1 ct {w0*lh/24}
-rs1shunt no ct {24*w0*lh}
+rsec1 ns1 ct {w0*wholeh/qh}
 lsec2 ct ns2 {lh}
-rsec2 ns2 nn {w0*lh/24}
-rs2shunt ct nn {24*w0*lh}
+rsec2 ns2 nn {w0*wholeh/qh}
 
 * COUPLING
 kps1 lpri lsec1 {k}
@@ -32,6 +44,6 @@ kps2 lpri lsec2 {k}
 kss lsec1 lsec2 {khalf}
 
 * WINDING CAPACITANCE
-cwind1 np no 4f
-cwind2 p2 nn 4f
+cwind1 np1 no 4f
+cwind2 np2 nn 4f
 .ends balun

@@ -5,7 +5,7 @@
 * STAGE ONE REFERENCE
 * (1.5 V - 0.85 V) / 1.15 kohm = 0.56 mA. N = 8 gives 4.25 mA at tt, because the
 * DC drop of Le1 takes about 3 mV off the VBE of Q1.
-xrref1 vdd bias1 vss rppd w=2u l=8.4u
+xrref1 vdd bias1 vss rppd w=2u l=7u
 xqref1 bias1 nbase1 vss vss npn13G2 Nx=1
 xrbase1 bias1 nbase1 vss rppd w=0.5u l=21u
 xcdec1 bias1 vss cap_cmim w=20u l=20u

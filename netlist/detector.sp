@@ -1,6 +1,8 @@
-* Square-law output detector, powered from te. The bases are AC coupled so that
-* any DC path on outp and outn leaves the bias alone.
-.subckt detector outp outn te det vss
+* Square-law output detector with a replica pair, powered from te. The bases are AC
+* coupled so that any DC path on outp and outn leaves the bias alone. The replica
+* has no RF drive, and the tester reads det and detref against te at one instant,
+* so drift of te and of die temperature between readings cancels.
+.subckt detector outp outn te det detref vss
 
 * REFERENCE
 * (1.5 V - 0.86 V) / 64 kohm = 10 uA in the reference, and each detector device
@@ -14,22 +16,32 @@ xcref dref vss cap_cmim w=6u l=6u
 * halves the rppd capacitance on the base
 xrbp dref bp vss rppd w=0.5u l=9.5u b=1
 xrbn dref bn vss rppd w=0.5u l=9.5u b=1
+xrbrp dref brp vss rppd w=0.5u l=9.5u b=1
+xrbrn dref brn vss rppd w=0.5u l=9.5u b=1
 
 * COUPLING
 * About 10 fF against 5.9 fF of base. A 200 fF coupler put the whole base on the
 * outputs and shifted the gain by 0.27 dB, so the divider is taken small and its
-* value (with the detector law) is measured as k.
+* value (with the detector law) is measured as k. The replica couplers go to vss,
+* so both pairs see the same base network.
 xcdp outp bp cap_cmim w=2.5u l=2.5u
 xcdn outn bn cap_cmim w=2.5u l=2.5u
+xcdrp brp vss cap_cmim w=2.5u l=2.5u
+xcdrn brn vss cap_cmim w=2.5u l=2.5u
 
-* DETECTOR PAIR
+* DETECTOR PAIR AND REPLICA
+* drawn as a cross-coupled quad, because 0.1 K between the pairs costs about 0.5 dB
 xqdp det bp vss vss npn13G2 Nx=1
 xqdn det bn vss vss npn13G2 Nx=1
+xqrp detref brp vss vss npn13G2 Nx=1
+xqrn detref brn vss vss npn13G2 Nx=1
 
-* LOAD AND FILTER
+* LOADS AND FILTERS
 * 12 kohm keeps VCE above 0.5 V at 1.425 V up to a ratio of 3, twice the highest
 * ratio that the loopback bench reads
-* 120 fF gives 1.5 ns with the load
+* 40 fF gives 0.5 ns with the load, so det settles to 0.1 percent in 4 ns
 xrdet te det vss rppd w=0.5u l=23u
-xcdet det vss cap_cmim w=8.9u l=8.9u
+xcdet det vss cap_cmim w=5.2u l=5.2u
+xrdetref te detref vss rppd w=0.5u l=23u
+xcdetref detref vss cap_cmim w=5.2u l=5.2u
 .ends detector

@@ -7,8 +7,8 @@ xmsw tx gsw cpl vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 xrgate te gsw vss rppd w=0.5u l=19u
 
 * COUPLER
-* the smallest drawn cmim, about 2 fF, for -34.0 to -34.7 dBm at the terminated pad
-xccpl cpl rfin cap_cmim w=1.14u l=1.14u
+* the smallest legal cmim (MIM.f), about 2 fF, for -34.0 to -34.7 dBm at the terminated pad
+xccpl cpl rfin cap_cmim w=1.15u l=1.15u
 
 * TERMINATION
 * About 50 ohm on, so the coupler current sees the 50 ohm that a source would

@@ -1,5 +1,5 @@
 * Degenerated cascode. Lg, Le1, Lint, Lb2 and Ld1 are coils outside the core.
-.subckt stage1 b1 e1 c1 e2 b2 c2 bias1 vss
+.subckt stage1 b1 e1 c1 e2 b2 c2 bias1 vdd vss
 
 * INPUT DEVICE
 * Nx = 8 puts Re Zopt near 50 ohm. At 4.25 mA it runs 0.53 mA per Nx, above the
@@ -16,4 +16,9 @@ xrch1 bias1 b1 vss rppd w=0.5u l=2.6u
 * for the Q1 headroom at 1.425 V and -20 C
 xq2a c2 b2 e2 vss npn13G2 Nx=9
 xq2b c2 b2 e2 vss npn13G2 Nx=9
+
+* LOAD DAMPING
+* About 430 ohm across Ld1 sets stage one's loaded Q near 2.5, so its peak near
+* 57 GHz tilts the band by a few dB rather than dominating it
+xrd1 vdd c2 vss rppd w=2u l=4.5u
 .ends stage1

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TEST_BLOCK_PINS = {"tx", "te", "det"}
+TEST_BLOCK_PINS = {"tx", "te", "det", "detref"}
 TEST_BLOCKS = {"xloopback", "xdetector"}
 
 
@@ -39,7 +39,7 @@ def coil_values(path):
 
 def test_testoff_reference_core_is_the_core_less_its_test_blocks():
     core = instances(subckt_lines(ROOT / "netlist" / "lna_core.sp", "lna_core"))
-    reference = instances(subckt_lines(ROOT / "benches" / "testoff.sp", "reference_core"))
+    reference = instances(subckt_lines(ROOT / "netlist" / "reference_core.sp", "reference_core"))
     expected = {name: words for name, words in core.items() if name not in TEST_BLOCKS}
     assert reference == expected
 
@@ -54,13 +54,22 @@ def test_testoff_reference_top_is_the_top_less_its_test_pins():
     assert reference == expected
 
 
+def test_stage_benches_use_the_top_level_itself():
+    top = instances(subckt_lines(ROOT / "netlist" / "lna.sp", "lna"))
+    assembled = instances(subckt_lines(ROOT / "benches" / "assembled.sp", "assembled"))
+    assert assembled == top
+
+
 @pytest.mark.parametrize("bench", ["stage1.sp", "stage2.sp"])
-def test_stage_benches_use_the_top_level_coils(bench):
-    top = coil_values(ROOT / "netlist" / "lna.sp")
-    used = coil_values(ROOT / "benches" / bench)
-    assert used, f"{bench} has no coils"
-    for name, value in used.items():
-        assert value == top[name], f"{bench}: {name} is {value}, lna.sp has {top[name]}"
+def test_stage_benches_load_the_assembled_amplifier(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    assert ".include assembled.sp" in text
+    assert re.search(r"^xdut\s.*\bassembled$", text, re.MULTILINE)
+
+
+def test_coil_values_are_read():
+    values = coil_values(ROOT / "netlist" / "lna.sp")
+    assert set(values) == {"xlg", "xle1", "xlint", "xlb2", "xld1", "xle3", "xbalun"}
 
 
 def test_missing_subcircuit_raises():

@@ -1,7 +1,7 @@
-matched 6.02 dB t pad at 290 K with a noiseless load
-.options temp=16.85
+matched 6.02 dB t pad at 85 C, noiseless source and load
+.options temp=85
 v1 src 0 dc 0 ac 1
-rs src in 50
+rs src in 50 noisy=0
 r1 in mid 16.6666666667
 r2 mid 0 66.6666666667
 r3 mid out 16.6666666667
