@@ -5,7 +5,7 @@ import numpy as np
 
 from . import _checks
 
-SCALES = ("frequency", "time")
+SCALES = ("frequency", "time", "v-sweep")
 
 
 class Vectors(OrderedDict):

@@ -55,8 +55,18 @@ def test_three_columns_under_one_name(tmp_path):
 
 def test_unknown_scale(tmp_path):
     path = tmp_path / "sweep.dat"
-    path.write_text(" v-sweep v(a)\n 0 1\n 1 2\n")
+    path.write_text(" temp-sweep v(a)\n 0 1\n 1 2\n")
     with pytest.raises(ValueError, match="first column"):
+        read_wrdata(path)
+
+
+def test_dc_sweep_scale(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep ib\n 0.8 2e-6\n 0.9 -1e-6\n")
+    data = read_wrdata(path)
+    assert list(data["v-sweep"]) == [0.8, 0.9]
+    path.write_text(" v-sweep ib\n 0.9 2e-6\n 0.8 -1e-6\n")
+    with pytest.raises(ValueError, match="strictly increasing"):
         read_wrdata(path)
 
 
