@@ -12,7 +12,7 @@ rsource rfin 0 50
 rtx tx 0 50
 rloadp outp 0 50
 rloadn outn 0 50
-xdut rfin outp outn tx te det vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna
 
 .control
 op

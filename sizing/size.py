@@ -339,9 +339,11 @@ def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
     values["q3_nx"] = [round(instance_parameter(stage2, n, "nx", "stage2.sp")) for n in ("xq3a", "xq3b")]
     values["detector_nx"] = round(instance_parameter(detector, "xqdp", "nx", "detector.sp"))
 
-    values["coil_feed"] = (element_value(coil, "lfeeda", "coil.sp")
-                           + element_value(coil, "lfeedb", "coil.sp"))
-    values["balun_feed"] = element_value(balun, "lfeedp", "balun.sp")
+    values["ct"] = cmim(stage2, "xct", "stage2.sp")
+
+    # Each coil has a feed at both ends, and so has the balun primary.
+    values["coil_feed"] = 2.0 * instance_parameter(coil, ".subckt", "feed", "coil.sp")
+    values["balun_feed"] = 2.0 * instance_parameter(lna, "xbalun", "feed", "lna.sp")
     values["pad"] = element_value(bench, "cpad", "sparams.sp")
     values["load"] = element_value(bench, "cloadp", "sparams.sp")
     if element_value(bench, "cloadn", "sparams.sp") != values["load"]:
@@ -445,7 +447,7 @@ def first_cut(records, netlist):
                                                     + at_density(records, 2, lowest, "cmu_ff")) * 1e-15
     cut["detector"] = series_capacitance(netlist["detector_coupling"], detector_base)
     c3 = (capacitance_from_susceptance(q3(f"y22_im_{high}"), BAND_HIGH)
-          + reflected_capacitance(netlist["load"] + cut["detector"]))
+          + reflected_capacitance(netlist["load"] + cut["detector"]) + netlist["ct"])
     cut["lp"] = resonant_inductance(BAND_HIGH, c3)
     return cut
 

@@ -285,7 +285,7 @@ def test_instance_parameters_follow_continuations_and_skip_comments():
     lna = (CASES / "netlist" / "lna.sp").read_text()
     assert size.instance_parameter(lna, "xle1", "l") == approx(40e-12)
     assert size.instance_parameters(lna, "xbalun") == approx(
-        {"lp": 70e-12, "k": 0.8, "khalf": 0.6})
+        {"lp": 70e-12, "k": 0.8, "khalf": 0.6, "feed": 2e-12})
     stage1 = (CASES / "netlist" / "stage1.sp").read_text()
     assert size.instance_parameter(stage1, "xq1", "Nx") == 6
 
@@ -493,6 +493,7 @@ def test_netlist_values_from_case():
     assert (values["q1_nx"], values["q2_nx"], values["q3_nx"]) == (6, [7, 7], [3, 3])
     assert values["coil_feed"] == approx(10e-12)
     assert values["balun_feed"] == approx(4e-12)
+    assert values["ct"] == approx(size.cmim_capacitance(6e-6, 6e-6, CMIM))
     assert (values["pad"], values["load"]) == approx((25e-15, 15e-15))
 
 
@@ -501,7 +502,9 @@ def test_netlist_values_from_case():
     ("netlist/lna.sp", "l=50p", "l=5O"),
     ("netlist/stage1.sp", "xq2b c2 b2 e2 vss npn13G2 Nx=7", ""),
     ("netlist/stage2.sp", "w=12u", "w={wcc}"),
-    ("netlist/coil.sp", "lfeedb nb b 5p", "lfeedb nb b"),
+    ("netlist/coil.sp", "feed=5p", "feed=5q"),
+    ("netlist/lna.sp", "feed=2p", ""),
+    ("netlist/stage2.sp", "xct c3 vdd3 cap_cmim w=6u l=6u", ""),
     ("netlist/detector.sp", "xcdn outn bn cap_cmim w=3u", "xcdn outn bn cap_cmim w=4u"),
     ("benches/sparams.sp", "cloadn outn 0 15f", "cloadn outn 0 20f"),
 ])
@@ -568,7 +571,7 @@ def design_records():
 
 def test_first_cut_composes_the_hand_formulas():
     netlist = {"cin": 200e-15, "pad": 30e-15, "load": 20e-15, "detector_nx": 1,
-               "detector_coupling": 14e-15}
+               "detector_coupling": 14e-15, "ct": 50e-15}
     cut = size.first_cut(design_records(), netlist)
     w0, w57, w64 = (2 * math.pi * f for f in (60.5e9, 57e9, 64e9))
 
@@ -596,7 +599,7 @@ def test_first_cut_composes_the_hand_formulas():
 
     detector = 14e-15 * 7e-15 / 21e-15
     assert cut["detector"] == approx(detector)
-    assert cut["lp"] == approx(1 / (w64 ** 2 * (24e-15 + 4 * (20e-15 + detector) / 2)))
+    assert cut["lp"] == approx(1 / (w64 ** 2 * (24e-15 + 4 * (20e-15 + detector) / 2 + 50e-15)))
 
 
 def test_report_shows_both_columns():

@@ -1,5 +1,5 @@
-.subckt coil a b vss l=100p
-lfeeda a na 5p
-lfeedb nb b 5p
+.subckt coil a b vss l=100p feed=5p
+lfeeda a na {feed}
+lfeedb nb b {feed}
 lwind na nb {l}
 .ends coil
