@@ -8,7 +8,7 @@ RUNS := build/signoff
 # numpy would start a thread for every core on import
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test typical plots sizing detector stages crossings detector-k coupler-table cputime clean
+.PHONY: setup test typical plots sizing layout detector stages drift breakdown crossings detector-k coupler-table cputime clean
 
 # SET-UP
 setup: .venv/done
@@ -36,6 +36,10 @@ sizing: setup
 	$(PYTHON) sizing/tables.py
 	$(PYTHON) sizing/size.py
 
+# CORE LAYOUT
+layout: setup
+	$(PYTHON) layout/lna_core.py build/gds
+
 # UNLOCKED BENCHES AT FOUR CORNERS
 # Each corner's figures are in build/signoff/lna.sim.BENCH/spec/BENCH/CORNER/post.log.
 detector: setup
@@ -44,10 +48,19 @@ detector: setup
 stages: setup
 	$(SIGNOFF) sim signoff/lna.toml stage1 stage2 --corner $(CORNERS) --samples 0
 
+# TEST-MODE DRIFT BETWEEN READINGS, SLOW_HOT
+# The warm-pair case alters the detector devices by name, so it runs on the schematic.
+drift: setup
+	$(SIGNOFF) sim signoff/lna.toml drift --corner slow_hot --samples 0 --schematic
+
+# Q3 SWING UNDER A -25 DBM TONE, FAST_COLD
+breakdown: setup
+	$(SIGNOFF) sim signoff/lna.toml breakdown --corner fast_cold --samples 0
+
 # CROSSINGS OF THE SPECIFIED RANGES, OUTSIDE CI
 # slow and cold is the locked slow_cold corner; fast and hot at low supply is fast_cold moved
 # to 85 C and 1.425 V; passives against transistors are the two extra corners of crossings/lna.toml.
-CROSSING_BENCHES := $(LOCKED_BENCHES) detector stage1 stage2
+CROSSING_BENCHES := $(LOCKED_BENCHES) detector stage1 stage2 breakdown
 crossings: setup
 	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner slow_cold,slow_passives,fast_passives --samples 0 --out build/crossings/corners
 	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner fast_cold --at temp=85 --at vdd=1.425 --samples 0 --out build/crossings/fast_hot_low
@@ -64,7 +77,7 @@ coupler-table: setup
 	$(PYTHON) benches/loopback.py --table $(RUNS)/lna.sim.loopback/spec/loopback/tt data/coupler_table.csv
 
 cputime: setup
-	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2 breakdown
 
 clean:
 	rm -rf build

@@ -1,25 +1,26 @@
-* Detector block alone: known differential tones at the outputs, tone-off and tone-on current
+* Detector block alone: known differential tones at the outputs, pin voltages with the tone off and on
 .param vdd=1.5
 .param ftone=60.5e9
 .param amplitude=40e-3
 .include ../netlist/detector.sp
+.include bondwire.sp
 
-* SUPPLY AND TEST ENABLE
-vsupply vdd 0 {vdd}
-rte vdd te 100
+* TEST ENABLE
+vte tein 0 {vdd}
+xte tein te bondwire
 
 * OUTPUT NODES
 * Each side sees 50 ohm to ground, the 100 ohm load, and a 50 ohm source for the balun,
-* with the 20 fF load per side. The tone starts at 0.3 ns from the operating point.
-bsourcep sourcep 0 v = {2*amplitude}*sin(2*pi*{ftone}*(time-0.3n))*min(1, max(0, (time-0.3n)/100p))
-bsourcen sourcen 0 v = {-2*amplitude}*sin(2*pi*{ftone}*(time-0.3n))*min(1, max(0, (time-0.3n)/100p))
+* with the 20 fF load per side. The tone starts at t = 0 from the operating point.
+bsourcep sourcep 0 v = {2*amplitude}*sin(2*pi*{ftone}*time)*min(1, time/100p)
+bsourcen sourcen 0 v = {-2*amplitude}*sin(2*pi*{ftone}*time)*min(1, time/100p)
 rsourcep sourcep outp 50
 rsourcen sourcen outn 50
 rloadp outp 0 50
 cloadp outp 0 20f
 rloadn outn 0 50
 cloadn outn 0 20f
-xdut outp outn te det 0 detector
+xdut outp outn te det detref 0 detector
 
 .control
 set wr_singlescale
@@ -29,10 +30,9 @@ foreach frequency 57e9 60.5e9 64e9
     alterparam ftone=$frequency
     alterparam amplitude=$level
     reset
-    save v(outp) v(outn) v(det) @q.xdut.xqdp.qnpn13g2[ic] @q.xdut.xqdn.qnpn13g2[ic]
-    tran 0.2p 2.3n 0 0.2p
-    let detector = @q.xdut.xqdp.qnpn13g2[ic] + @q.xdut.xqdn.qnpn13g2[ic]
-    wrdata detector_{$frequency}_{$level}.txt detector v(outp) v(outn) v(det)
+    save v(outp) v(outn) v(te) v(det) v(detref)
+    tran 0.2p 10n 0 0.2p
+    wrdata detector_{$frequency}_{$level}.txt v(outp) v(outn) v(te) v(det) v(detref)
   end
 end
 .endc

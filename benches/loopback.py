@@ -9,13 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.post import dispatch  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 from measure.testmode import (  # noqa: E402
-    FREQUENCIES_GHZ, coupler_ratio_db, estimate_gain_db, read_table, write_table)
-from measure.transient import period_mean, transducer_gain_db  # noqa: E402
+    FREQUENCIES_GHZ, coupler_ratio_db, current_ratio, estimate_gain_db, largest_magnitude,
+    operating_reading, read_table, tone_on_reading, write_table)
+from measure.transient import transducer_gain_db  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TONE_DBM = -10.0
-STOP = 2e-9
-PERIODS = 40
+STOP = 10e-9
 
 
 def at_frequency(data, ghz):
@@ -45,25 +45,29 @@ def main():
     normal = read_wrdata(run / "loopback_ac_normal.txt")
     here = coupler_ratios(run)
 
-    worst = 0.0
+    errors = []
     for ghz in FREQUENCIES_GHZ:
         tag = f"{ghz:g}".replace(".", "p")
         data = read_wrdata(run / f"loopback_tone_{ghz:g}e9.txt")
-        current = data["detector"]
-        off = float(current[0])
-        on = period_mean(data["time"], current, ghz * 1e9, STOP, PERIODS)
-        estimate = estimate_gain_db(on / off, temp_c, detector[ghz]["k"], TONE_DBM,
+        off = operating_reading(data)
+        on, change = tone_on_reading(data, ghz * 1e9, STOP, off)
+        ratio = current_ratio(off, on)
+        estimate = estimate_gain_db(ratio, temp_c, detector[ghz]["k"], TONE_DBM,
                                     coupler[ghz]["coupler_db"])
         actual = transducer_gain_db(abs(at_frequency(normal, ghz)), 1.0)
-        print(f"detector_off_ua_{tag} = {off * 1e6:.6g}")
-        print(f"detector_on_ua_{tag} = {on * 1e6:.6g}")
-        print(f"ratio_{tag} = {on / off:.6g}")
+        print(f"te_off_v_{tag} = {off.te:.6g}")
+        print(f"detector_drop_off_mv_{tag} = {(off.te - off.det) * 1e3:.6g}")
+        print(f"replica_drop_off_mv_{tag} = {(off.te - off.detref) * 1e3:.6g}")
+        print(f"detector_drop_on_mv_{tag} = {(on.te - on.det) * 1e3:.6g}")
+        print(f"replica_drop_on_mv_{tag} = {(on.te - on.detref) * 1e3:.6g}")
+        print(f"ratio_{tag} = {ratio:.6g}")
+        print(f"settling_db_{tag} = {change:.3g}")
         print(f"coupler_drift_db_{tag} = {here[ghz] - coupler[ghz]['coupler_db']:.6g}")
         print(f"ac_gain_db_{tag} = {actual:.6g}")
         print(f"estimate_db_{tag} = {estimate:.6g}")
         print(f"error_db_{tag} = {estimate - actual:.6g}")
-        worst = max(worst, abs(estimate - actual))
-    print(f"gain_error_db = {worst:.6g}")
+        errors.append(estimate - actual)
+    print(f"gain_error_db = {largest_magnitude(errors):.6g}")
 
 
 if __name__ == "__main__":

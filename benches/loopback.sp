@@ -7,11 +7,13 @@
 * -10 dBm available from 50 ohm is an EMF of 0.2 V
 .param emf=0.2
 .include ../netlist/lna.sp
+.include bondwire.sp
 
 * SUPPLY AND TEST ENABLE
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
 vte tein 0 {vdd*temode}
-rte tein te 100
+xte tein te bondwire
 
 * INPUT
 * rsource is 1 Tohm for the tester, which leaves the pad open.
@@ -29,7 +31,7 @@ rloadp outp 0 50
 rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
-xdut rfin outp outn tx te det vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna
 
 .control
 set wr_singlescale
@@ -48,15 +50,17 @@ alter vtxac acmag=1
 ac lin 15 57e9 64e9
 wrdata loopback_ac_test.txt v(outp) v(outn)
 
-* TESTER: DETECTOR CURRENT, TONE OFF AT T = 0 AND ON AFTER
+* TESTER: PIN VOLTAGES, TONE OFF AT T = 0 AND ON AFTER
+* The tone-off reading is the operating point at t = 0. The tone-on reading is
+* the mean over whole periods at the end of 10 ns, because det takes about 0.9 ns
+* and the detector pair's self-heating some ns more.
 alterparam tone=1
 foreach frequency 57e9 60.5e9 64e9
   alterparam ftone=$frequency
   reset
-  save @q.xdut.xcore.xdetector.xqdp.qnpn13g2[ic] @q.xdut.xcore.xdetector.xqdn.qnpn13g2[ic] v(det)
-  tran 0.4p 2n 0 0.4p
-  let detector = @q.xdut.xcore.xdetector.xqdp.qnpn13g2[ic] + @q.xdut.xcore.xdetector.xqdn.qnpn13g2[ic]
-  wrdata loopback_tone_{$frequency}.txt detector v(det)
+  save v(te) v(det) v(detref)
+  tran 0.4p 10n 0 0.4p
+  wrdata loopback_tone_{$frequency}.txt v(te) v(det) v(detref)
 end
 .endc
 .end

@@ -100,3 +100,102 @@ done and the run that covers it. All runs are on the schematic.
        reference is checked line by line against ``lna`` and ``lna_core``.
      - ``lna_core_layout`` in ``signoff/pending``,
        ``tests/test_bench_netlists.py``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every block as transistors on the schematic, was read
+as a design review in the same way. Findings D1 to D11 came from it. The
+circuit and its benches were then repaired, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Stage one's load resonated above the band, and the stage-one bench
+       held Q3's collector at ``vdd``, which left out Q3's Miller
+       capacitance and read the resonance 8 to 9 GHz high.
+     - serious
+     - Stage one's load (Ld1 with ``Rd1``, an rppd across it) resonates near
+       57 GHz in the assembled amplifier, and the balun primary (24 pH with
+       ``Ct``) near 64 GHz. Both stage benches now load the tank with the
+       whole amplifier.
+     - Project rows ``stage1_resonance`` and ``balun_resonance`` at tt, and
+       the locked rows at four corners.
+   * - D2
+     - The Q of 12 sat on the winding only, so the coils with their feeds
+       were better than the specification allows.
+     - serious
+     - The loss of each coil and balun winding is taken over the winding and
+       both feeds, corrected for the feed and winding capacitance.
+     - ``tests/test_coil_models.py`` (Q of 12 within 1.5 percent at
+       60.5 GHz from an AC run), project row ``nf_mismatch`` (20 samples at
+       slow_hot).
+   * - D3
+     - Q3's VCE was the whole supply, above BVCEO (1.4 V), with avalanche at
+       fast_cold.
+     - serious
+     - Q3's collector supply ``vdd3`` is taken through an rppd of about
+       50 ohm and decoupled by a 30 um cmim.
+     - Project rows ``q3_breakdown`` (every corner) and
+       ``q3_breakdown_mismatch`` (20 samples at fast_cold), and the
+       ``breakdown`` bench at fast_cold (peak under a -25 dBm tone against
+       the base-current reversal voltage).
+   * - D4
+     - The test-mode estimate came from device currents inside the core.
+     - serious
+     - The loopback bench forms the ratio from ``te``, ``det`` and
+       ``detref`` as the tester reads them, after ``det`` has settled.
+     - ``loopback`` at four corners and 8 samples.
+   * - D5
+     - Every bench fed ``vdd`` from an ideal source.
+     - serious
+     - ``vdd`` and ``te`` reach the IP through a bond wire and pad model
+       (1 nH, 0.5 ohm, 50 fF) in every bench of the amplifier.
+     - ``sparams``, ``tone`` and ``loopback`` at four corners.
+   * - D6
+     - The noise source sat at 317 K.
+     - minor
+     - The source is noiseless and its 290 K noise is added in the script.
+     - ``test_noise_bench_source_is_at_290_k`` runs the noise bench with a
+       resistive pad at 85 C and 16.85 C.
+   * - D7
+     - The tone moves the detector current by about 3 percent at slow_hot, so
+       drift of ``te`` or of the die between readings takes most of the
+       budget.
+     - serious
+     - A replica pair on its own load gives ``detref``, and the ratio is
+       taken against it in each state.
+     - ``drift`` at slow_hot (10 K and 10 mV between readings).
+   * - D8
+     - The estimate assumes the 100 ohm load in test mode.
+     - minor
+     - The load is a test condition of the tester procedure.
+     - ``drift`` at slow_hot with the load 20 percent high and low.
+   * - D9
+     - A 1.14 um cmim breaks MIM.f, and probes into the core fail on the
+       extracted netlist.
+     - minor
+     - The coupler is 1.15 um square. Bench currents are taken in the coils
+       and the supply, and voltages at the coil terminals.
+     - ``lna_core`` drc in ``signoff/lna_core.toml``, every bench on the
+       extracted core.
+   * - D10
+     - The balun tank's loop inductance is seen by no netlist.
+     - serious
+     - ``Ct`` sits at the ``c3`` and ``vdd3`` terminals of the core, and the
+       balun model has a feed at both primary ends.
+     - Recorded in ``doc/notes.rst`` with the feed raised by 5 pH.
+   * - D11
+     - The replica cancels uniform drift but not a temperature difference
+       between the pairs, or ``te`` read apart from ``det``.
+     - serious
+     - The four detector devices are drawn as a cross-coupled quad, and the
+       tester reads ``te``, ``det`` and ``detref`` at one instant.
+     - ``drift`` at slow_hot (the pair 0.1 K warmer, ``te`` stepped 10 mV).

@@ -1,15 +1,23 @@
 import csv
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy import constants, optimize, special
 
 from . import _checks
+from .transient import period_mean
 
 FREQUENCIES_GHZ = (57.0, 60.5, 64.0)
 FREQUENCY_COLUMN = "freq_ghz"
 DIFFERENTIAL_LOAD_OHMS = 100.0
+PIN_VECTORS = ("v(te)", "v(det)", "v(detref)")
+READING_WINDOW = 1e-9
+# det settles with about 0.9 ns and the detector pair's self-heating follows over
+# a few ns, so each tone-on reading is held against one taken 2 ns earlier.
+SETTLING_LOOKBACK = 2e-9
+SETTLED_DB = 0.05
 
 
 def i0_inverse(ratio):
@@ -70,6 +78,84 @@ def estimate_gain_db(ratio, temp_c, k, tone_dbm, coupler_db):
     output_watts = (2.0 * amplitude) ** 2 / (2.0 * DIFFERENTIAL_LOAD_OHMS)
     output_dbm = 10.0 * math.log10(output_watts / 1e-3)
     return output_dbm - (tone_dbm + coupler_db)
+
+
+# TESTER READINGS
+
+class Reading(NamedTuple):
+    """Pin voltages of one tester state, as a voltmeter reads them."""
+    te: float
+    det: float
+    detref: float
+
+
+def load_ratio(reading):
+    """Detector over replica current, from the drops across their equal loads."""
+    te = _checks.finite_scalar(reading.te, "te")
+    detector_drop = te - _checks.finite_scalar(reading.det, "det")
+    replica_drop = te - _checks.finite_scalar(reading.detref, "detref")
+    for name, drop in (("te - det", detector_drop), ("te - detref", replica_drop)):
+        if drop <= 0.0:
+            raise ValueError(f"{name} is {drop:.6g} V, but the drop across a detector load must be positive")
+    return detector_drop / replica_drop
+
+
+def current_ratio(off, on):
+    """Tone-on over tone-off detector current, each against its own replica."""
+    return load_ratio(on) / load_ratio(off)
+
+
+def _vector(data, name):
+    try:
+        return data[name]
+    except KeyError:
+        raise ValueError(f"the transient has no vector {name!r}") from None
+
+
+def operating_reading(data):
+    """The reading at t = 0 of a transient, which starts from the operating point."""
+    time, *pins = (_vector(data, name) for name in ("time", *PIN_VECTORS))
+    time = _checks.increasing_axis(time, "time")
+    if time[0] != 0.0:
+        raise ValueError(f"the transient starts at {time[0]:.6g} s, not at its operating point")
+    values = [_checks.matching_pair(time, "time", pin, name)[1][0] for pin, name in zip(pins, PIN_VECTORS)]
+    return Reading(*(float(value) for value in values))
+
+
+def settled_reading(data, freq, t_stop, periods):
+    """Each pin averaged over whole tone periods ending at t_stop, as a DC voltmeter reads it."""
+    time = _vector(data, "time")
+    return Reading(*(period_mean(time, _vector(data, name), freq, t_stop, periods) for name in PIN_VECTORS))
+
+
+def settling_db(off, earlier, later):
+    """Change of the estimated tone amplitude from one tone-on reading to a later one, in dB."""
+    before = i0_inverse(current_ratio(off, earlier))
+    after = i0_inverse(current_ratio(off, later))
+    if before == 0.0 or after == 0.0:
+        raise ValueError("a tone-on reading shows no tone, so its settling cannot be judged")
+    return 20.0 * math.log10(after / before)
+
+
+def tone_on_reading(data, freq, t_stop, off):
+    """The reading over the last ns before t_stop, and its settling in dB, or an error if unsettled."""
+    freq = _checks.positive_scalar(freq, "freq")
+    periods = max(1, round(READING_WINDOW * freq))
+    later = settled_reading(data, freq, t_stop, periods)
+    earlier = settled_reading(data, freq, t_stop - SETTLING_LOOKBACK, periods)
+    change = settling_db(off, earlier, later)
+    if abs(change) > SETTLED_DB:
+        raise ValueError(
+            f"at {freq / 1e9:g} GHz the tone estimate moved {change:.3g} dB in the last "
+            f"{SETTLING_LOOKBACK * 1e9:g} ns before {t_stop * 1e9:g} ns, more than {SETTLED_DB} dB"
+        )
+    return later, change
+
+
+def largest_magnitude(values):
+    """Largest absolute value of a set of errors."""
+    values = _checks.finite_array(None if values is None else list(values), "values")
+    return float(np.max(np.abs(values)))
 
 
 # FREQUENCY TABLES

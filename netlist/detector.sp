@@ -30,7 +30,8 @@ xcdrp brp vss cap_cmim w=2.5u l=2.5u
 xcdrn brn vss cap_cmim w=2.5u l=2.5u
 
 * DETECTOR PAIR AND REPLICA
-* drawn as a cross-coupled quad, because 0.1 K between the pairs costs about 0.5 dB
+* Drawn as a cross-coupled quad, so that a gradient that moves between the two
+* readings moves both pairs alike. A steady offset cancels in the ratio.
 xqdp det bp vss vss npn13G2 Nx=1
 xqdn det bn vss vss npn13G2 Nx=1
 xqrp detref brp vss vss npn13G2 Nx=1
@@ -39,7 +40,8 @@ xqrn detref brn vss vss npn13G2 Nx=1
 * LOADS AND FILTERS
 * 12 kohm keeps VCE above 0.5 V at 1.425 V up to a ratio of 3, twice the highest
 * ratio that the loopback bench reads
-* 40 fF gives 0.5 ns with the load, so det settles to 0.1 percent in 4 ns
+* 40 fF with the load and the collectors gives about 0.9 ns. The pair's own
+* heating under the tone settles over some 5 ns more, so the tester waits 10 ns.
 xrdet te det vss rppd w=0.5u l=23u
 xcdet det vss cap_cmim w=5.2u l=5.2u
 xrdetref te detref vss rppd w=0.5u l=23u

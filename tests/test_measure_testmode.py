@@ -5,14 +5,23 @@ import numpy as np
 import pytest
 from scipy import special
 
+from measure.spicedata import read_wrdata
 from measure.testmode import (
+    Reading,
     coupler_ratio_db,
+    current_ratio,
     detector_k,
     estimate_gain_db,
     i0_inverse,
+    largest_magnitude,
+    load_ratio,
+    operating_reading,
     output_amplitude,
     read_table,
+    settled_reading,
+    settling_db,
     thermal_voltage,
+    tone_on_reading,
     write_table,
 )
 
@@ -138,3 +147,131 @@ def test_coupler_ratio_db():
     for bad in ((0.0, 1.0), (1.0, 0.0), (float("nan"), 1.0)):
         with pytest.raises(ValueError):
             coupler_ratio_db(*bad)
+
+
+# TESTER READINGS
+
+OFF = Reading(te=1.5, det=1.2, detref=1.2)
+ON = Reading(te=1.5, det=1.14, detref=1.2)  # 360 mV over 300 mV, r = 1.2
+
+
+def test_load_ratio_hand_value():
+    assert load_ratio(Reading(1.5, 1.16, 1.21)) == pytest.approx(0.34 / 0.29, rel=1e-12)
+    assert load_ratio(Reading(1.5, 1.21, 1.16)) == pytest.approx(0.29 / 0.34, rel=1e-12)
+
+
+def test_current_ratio_to_estimate():
+    # r = 1.2 is the hand case of test_estimate_hand_numbers.
+    ratio = current_ratio(OFF, ON)
+    assert ratio == pytest.approx(1.2, rel=1e-12)
+    assert estimate_gain_db(ratio, 27.0, 0.98, -10.0, -25.0) == pytest.approx(15.2644, abs=1e-4)
+
+
+def test_current_ratio_cancels_a_replica_offset_and_a_te_shift():
+    # A mismatched replica scales both states alike, and te and det move together.
+    off = Reading(te=1.5, det=1.2, detref=1.203)
+    on = Reading(te=1.51, det=1.15, detref=1.213)
+    assert current_ratio(off, on) == pytest.approx(1.2, rel=1e-12)
+
+
+def test_current_ratio_catches_swapped_pins():
+    swapped = Reading(te=ON.te, det=ON.detref, detref=ON.det)
+    assert current_ratio(OFF, swapped) == pytest.approx(1 / 1.2, rel=1e-12)
+    with pytest.raises(ValueError, match="never below 1"):
+        estimate_gain_db(current_ratio(OFF, swapped), 27.0, 0.98, -10.0, -25.0)
+    assert current_ratio(ON, OFF) == pytest.approx(1 / 1.2, rel=1e-12)
+    with pytest.raises(ValueError, match="te - det is 0"):
+        current_ratio(OFF, Reading(te=ON.te, det=ON.te, detref=ON.detref))
+    with pytest.raises(ValueError, match="te - detref"):
+        current_ratio(OFF, Reading(te=1.5, det=1.14, detref=1.6))
+    with pytest.raises(ValueError, match="finite"):
+        load_ratio(Reading(1.5, float("nan"), 1.2))
+
+
+def test_operating_reading_from_case():
+    reading = operating_reading(read_wrdata(CASES / "tester_off.dat"))
+    assert reading == Reading(te=1.4999693, det=1.21008506, detref=1.2095)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("tester_late_start.dat", "not at its operating point"),
+        ("tester_no_detref.dat", "no vector 'v\\(detref\\)'"),
+        ("tester_garbled.dat", "non-numeric"),
+        ("absent.dat", "does not exist"),
+    ],
+)
+def test_bad_tester_files_raise(name, message):
+    with pytest.raises(ValueError, match=message):
+        operating_reading(read_wrdata(CASES / name))
+
+
+def test_operating_reading_rejects_a_missing_vector_in_a_dict():
+    with pytest.raises(ValueError, match="no vector 'v\\(det\\)'"):
+        operating_reading({"time": np.array([0.0, 1e-12]), "v(te)": np.ones(2), "v(detref)": np.ones(2)})
+
+
+F = 60.5e9
+
+
+def transient_case(tau, t_end=10e-9, step=0.25e-12):
+    """Tone on at t = 0: det falls 60 mV with time constant tau, ripple at twice the tone,
+    te rings through its bond wire."""
+    time = np.arange(0.0, t_end + step / 2, step)
+    omega = 2 * np.pi * F
+    te = 1.5 + 1e-3 * np.sin(2 * np.pi * 22e9 * time) * np.exp(-time / 4e-9)
+    det = 1.2 - 0.06 * (1 - np.exp(-time / tau)) + 2e-3 * np.cos(2 * omega * time)
+    detref = 1.2 + 0.5e-3 * np.cos(2 * omega * time + 1.0)
+    return {"time": time, "v(te)": te, "v(det)": det, "v(detref)": detref}
+
+
+def test_settled_reading_averages_the_ripple():
+    data = transient_case(0.9e-9)
+    off = operating_reading(data)
+    assert off == pytest.approx(Reading(te=1.5, det=1.202, detref=1.2 + 0.5e-3 * math.cos(1.0)), abs=1e-12)
+    on = settled_reading(data, F, 10e-9, 60)
+    assert on.te == pytest.approx(1.5, abs=2e-6)
+    assert on.det == pytest.approx(1.14, abs=2e-6)
+    assert on.detref == pytest.approx(1.2, abs=2e-6)
+
+
+def test_tone_on_reading_settled():
+    data = transient_case(0.9e-9)
+    on, change = tone_on_reading(data, F, 10e-9, OFF)
+    assert current_ratio(OFF, on) == pytest.approx(1.2, abs=2e-5)
+    assert abs(change) < 1e-3
+
+
+def test_tone_on_reading_rejects_a_slow_detector():
+    # With 3 ns, det is still 2 mV short at 10 ns and 4 mV short 2 ns before.
+    with pytest.raises(ValueError, match="moved"):
+        tone_on_reading(transient_case(3e-9), F, 10e-9, OFF)
+
+
+def test_tone_on_reading_needs_the_window():
+    with pytest.raises(ValueError, match="after the last sample"):
+        tone_on_reading(transient_case(0.9e-9, t_end=5e-9), F, 10e-9, OFF)
+
+
+def ratio_reading(x):
+    """A tone-on reading whose ratio against OFF is I0(x)."""
+    return Reading(te=1.5, det=1.5 - 0.3 * float(special.i0(x)), detref=1.2)
+
+
+def test_settling_db_hand_value():
+    assert settling_db(OFF, ratio_reading(0.8), ratio_reading(0.88)) == pytest.approx(20 * math.log10(1.1), abs=1e-9)
+    assert settling_db(OFF, ratio_reading(0.88), ratio_reading(0.8)) == pytest.approx(-20 * math.log10(1.1), abs=1e-9)
+    with pytest.raises(ValueError, match="no tone"):
+        settling_db(OFF, OFF, ratio_reading(0.8))
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.5, 0.1], [-0.5, 0.3, 0.1], [0.1, 0.3, -0.5]])
+def test_largest_magnitude_in_any_order(values):
+    assert largest_magnitude(values) == 0.5
+
+
+@pytest.mark.parametrize("values", [[], [0.2, float("nan")], ["0.2x"], None])
+def test_largest_magnitude_rejects(values):
+    with pytest.raises(ValueError):
+        largest_magnitude(values)
