@@ -61,9 +61,12 @@ breakdown: setup
 # slow and cold is the locked slow_cold corner; fast and hot at low supply is fast_cold moved
 # to 85 C and 1.425 V; passives against transistors are the two extra corners of crossings/lna.toml.
 CROSSING_BENCHES := $(LOCKED_BENCHES) detector stage1 stage2 breakdown
+# Both runs go ahead when one misses a row, and the target then fails.
 crossings: setup
-	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner slow_cold,slow_passives,fast_passives --samples 0 --out build/crossings/corners
-	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner fast_cold --at temp=85 --at vdd=1.425 --samples 0 --out build/crossings/fast_hot_low
+	status=0; \
+	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner slow_cold,slow_passives,fast_passives --samples 0 --out build/crossings/corners || status=1; \
+	$(SIGNOFF) sim crossings/lna.toml $(CROSSING_BENCHES) --corner fast_cold --at temp=85 --at vdd=1.425 --samples 0 --out build/crossings/fast_hot_low || status=1; \
+	exit $$status
 
 # TEST-MODE TABLES, TAKEN ONCE AT TT
 # The bench posts read these tables, so a missing table makes the first run's post
