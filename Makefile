@@ -18,7 +18,7 @@ setup: .venv/done
 	touch $@
 
 # TESTS AND SIGN-OFF
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 

@@ -1,7 +1,6 @@
 * The top level of lna, line for line, with the two tank nodes as pins
 .subckt assembled rfin outp outn tx te det detref vdd vss c2 c3
 xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn tx te det detref vdd vss lna_core
-xwires rfin g1 b1 e1 c1 e2 b2 c2 e3 c3 outp outn vss wires
 xlg g1 b1 vss coil l=182p
 xle1 e1 vss vss coil l=28p
 xlint c1 e2 vss coil l=25.5p

@@ -9,7 +9,6 @@
 * its test blocks.
 .subckt reference rfin outp outn vdd vss
 xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn vdd vss reference_core
-xwires rfin g1 b1 e1 c1 e2 b2 c2 e3 c3 outp outn vss wires
 xlg g1 b1 vss coil l=182p
 xle1 e1 vss vss coil l=28p
 xlint c1 e2 vss coil l=25.5p

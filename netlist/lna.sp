@@ -1,12 +1,10 @@
-* Top level: the drawn core, six coils, the output balun and the wire loads
+* Top level: the drawn core, six coils and the output balun
 .include lna_core.sp
-.include wires.sp
 .include coil.sp
 .include balun.sp
 
 .subckt lna rfin outp outn tx te det detref vdd vss
 xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn tx te det detref vdd vss lna_core
-xwires rfin g1 b1 e1 c1 e2 b2 c2 e3 c3 outp outn vss wires
 
 * INPUT MATCH
 xlg g1 b1 vss coil l=182p
