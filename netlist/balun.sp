@@ -1,13 +1,15 @@
 * 1:2 centre-tapped transformer balun with Q = 12 at 60.5 GHz in each winding,
 * feeds included, read with the other windings open. The loss is all in series,
-* because a shunt across one winding would load the others through the coupling. The secondary halves are sized so that the whole secondary is
-* four times the primary inductance, so the impedance ratio is 1:4 whatever their
-* own coupling. The primary has a feed at each end, because the tank that Ct
-* closes at the core's c3 and vdd3 terminals runs through both.
-.subckt balun p1 p2 outp outn ct vss lp=30p k=0.75 khalf=0.6 feed=6p
+* because a shunt across one winding would load the others through the coupling.
+* The secondary halves are sized so that the whole secondary is four times the
+* primary inductance, so the impedance ratio is 1:4 whatever their own coupling.
+* The primary has a feed at each end, because the tank that Ct closes at the
+* core's c3 and vdd3 terminals runs through both. The route parameter is the core
+* wiring between Ct and the two primary terminals, which extraction leaves out.
+.subckt balun p1 p2 outp outn ct vss lp=30p k=0.75 khalf=0.6 feed=6p route=0
 .param w0 = {2*3.14159265*60.5e9}
 .param lh = {2*lp/(1+khalf)}
-.param wholep = {lp + 2*feed}
+.param wholep = {lp + 2*feed + route}
 .param wholeh = {lh + 6p}
 
 * Feed and winding capacitance pull each Q down by about w0*C*X, so the
@@ -19,7 +21,7 @@
 .param qh = {(12 + sqrt(144 + 4*shunth*(1 - shunth)))/(2*(1 - shunth))}
 
 * FEEDS
-lfeedp1 p1 np1 {feed}
+lfeedp1 p1 np1 {feed + route}
 cfeedp1 p1 vss 3f
 lfeedp2 np2 p2 {feed}
 cfeedp2 p2 vss 3f
