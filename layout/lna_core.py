@@ -236,6 +236,7 @@ class Sheet:
         self.devices = devices
         self.used = {}
         self.placed = []
+        self.drawn_cuts = {}
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -246,8 +247,20 @@ class Sheet:
     def rect(self, layer, box):
         self.box(layer, box.x0, box.y0, box.x1, box.y1)
 
+    def clear(self, layer, x, y, size, space):
+        """Whether a cut at x, y keeps its space from the cuts already drawn on layer."""
+        grid = self.drawn_cuts.setdefault(layer, {})
+        column, row = int(x // 2.0), int(y // 2.0)
+        for i in (column - 1, column, column + 1):
+            for j in (row - 1, row, row + 1):
+                for other_x, other_y in grid.get((i, j), ()):
+                    if abs(other_x - x) < size + space - 1e-6 and abs(other_y - y) < size + space - 1e-6:
+                        return False
+        grid.setdefault((column, row), []).append((x, y))
+        return True
+
     def cuts(self, layer, size, space, area):
-        """An array of cuts centred in area."""
+        """An array of cuts centred in area, less any cut too close to one already drawn."""
         columns = int((area.x1 - area.x0 - size) / (size + space) + 1e-6) + 1
         rows = int((area.y1 - area.y0 - size) / (size + space) + 1e-6) + 1
         if columns < 1 or rows < 1 or area.x1 - area.x0 < size - 1e-6 or area.y1 - area.y0 < size - 1e-6:
@@ -257,7 +270,9 @@ class Sheet:
         y = snap(area.cy - ((rows - 1) * pitch + size) / 2)
         for column in range(columns):
             for row in range(rows):
-                self.box(layer, x + column * pitch, y + row * pitch, x + column * pitch + size, y + row * pitch + size)
+                left, bottom = snap(x + column * pitch), snap(y + row * pitch)
+                if self.clear(layer, left, bottom, size, space):
+                    self.box(layer, left, bottom, left + size, bottom + size)
 
     def via(self, lower, area):
         """Cuts from metal lower to the next metal, with their enclosures, inside area."""
@@ -301,30 +316,43 @@ FILTER_Y = {"det": LOAD_TOP - 9.5, "detref": LOAD_TOP - 18.5}
 SLOT_PITCH = 14.0
 COLUMN = 2.0       # width of a terminal on TopMetal2
 STRAP = (2.0, 2.7)  # collector and base straps, above and below an npn's origin
+# Collector straps of Q1, Q2 and Q3 on Metal1 and Metal2. Each is tall enough to
+# carry the fast_cold stage current (5.8 and 7.2 mA) at its terminal within the
+# process specification's limits of 1 mA/um on Metal1 and 2 mA/um on Metal2.
+Q1_STRAP = (2.0, 3.5)
+Q2_STRAP = (2.0, 3.9)
+Q3_STRAP = (2.0, 4.5)
+WIDE = 2.6         # c and e terminals, six TopVia1 at 1.4 mA each
+E3_COLUMN = 3.4    # nine TopVia1 for the stage two current
+TM2_SPACE = 2.0
+VDD_COLUMN = 4.0   # supply end of Ld1
 
 
-def npn_straps(s, q, collector="metal2", base="metal2", emitter=None):
+def npn_straps(s, q, collector="metal2", base="metal2", emitter=None, strap=STRAP, overlay=None):
+    """Collector and base straps on an npn. An overlay repeats the emitter strip up to that metal."""
     e = q.emitter
     if collector:
-        s.box("metal1", e.x0, q.collector.y0, e.x1, q.y + STRAP[1])
-        s.stack(Box(e.x0, q.y + STRAP[0], e.x1, q.y + STRAP[1]), "metal1", collector)
+        s.box("metal1", e.x0, q.collector.y0, e.x1, q.y + strap[1])
+        s.stack(Box(e.x0, q.y + strap[0], e.x1, q.y + strap[1]), "metal1", collector)
     if base:
         s.box("metal1", e.x0, q.y - STRAP[1], e.x1, q.base.y1)
         s.stack(Box(e.x0, q.y - STRAP[1], e.x1, q.y - STRAP[0]), "metal1", base)
     if emitter:
         s.stack(e, "metal2", emitter)
+    if overlay:
+        s.stack(e, "metal2", overlay)
 
 
-def pair(s, variant, x, gap):
-    """Two halves of one transistor side by side, joined on Metal2 and fed at the centre."""
+def pair(s, variant, x, gap, strap):
+    """Two halves of one transistor side by side, joined across the gap between them."""
     left = s.place(Npn, variant, x, ROW)
     right = s.place(Npn, variant, x + (left.box.x1 - left.box.x0) + gap, ROW)
     for half in (left, right):
-        npn_straps(s, half)
-    s.box("metal2", left.emitter.x1, ROW + STRAP[0], right.emitter.x0, ROW + STRAP[1])
+        npn_straps(s, half, strap=strap, overlay="metal3")
+    s.box("metal2", left.emitter.x1, ROW + strap[0], right.emitter.x0, ROW + strap[1])
     s.box("metal2", left.emitter.x1, ROW - STRAP[1], right.emitter.x0, ROW - STRAP[0])
     centre = (left.emitter.x1 + right.emitter.x0) / 2
-    s.box("metal2", left.emitter.x1, left.emitter.y0, right.emitter.x0, left.emitter.y1)
+    s.stack(Box(left.emitter.x1, left.emitter.y0, right.emitter.x0, left.emitter.y1), "metal2", "metal3")
     return left, right, centre
 
 
@@ -337,7 +365,7 @@ class Core:
         self.holes = []
         self.bus_end = 0.0
         self.decaps = []
-        self.top = ROW + max(7.0, XCC / 2 + 2.0, XCIN / 2 + 1.0)
+        self.top = ROW + 7.0
 
     def terminal(self, net, x, bottom, width=COLUMN):
         self.s.box("topmetal2", x, bottom, x + width, self.top)
@@ -354,45 +382,70 @@ class Core:
         self.terminal("g1", g1, ROW - 1.5)
 
         # STAGE ONE INPUT DEVICE
-        b1 = g1 + 2 * COLUMN
-        s.stack(Box(b1, ROW - 4.2, b1 + COLUMN, ROW - 1.2), "metal2", "topmetal2")
-        self.terminal("b1", b1, ROW - 4.2)
+        # c1 and e1 rise side by side over the middle of Q1, so no strap carries
+        # the whole stage current to one end.
+        b1 = g1 + COLUMN + TM2_SPACE
+        s.stack(Box(b1, ROW - STRAP[1], b1 + COLUMN, ROW - STRAP[1] + 2.0), "metal2", "topmetal2")
+        self.terminal("b1", b1, ROW - STRAP[1])
         self.q1 = q1 = s.place(Npn, npn(XQ1_NX), b1 + COLUMN + 0.5 + 0.925, ROW)
-        npn_straps(s, q1)
+        npn_straps(s, q1, strap=Q1_STRAP, overlay="metal3")
         s.box("metal2", b1 + 1.0, ROW - STRAP[1], q1.emitter.x0, ROW - STRAP[0])
-        c1 = q1.emitter.cx - COLUMN / 2
-        s.stack(Box(c1, ROW + STRAP[0], c1 + COLUMN, ROW + 5.0), "metal2", "topmetal2")
-        self.terminal("c1", c1, ROW + STRAP[0])
-        e1 = q1.emitter.x1 + 2.5
-        s.box("metal2", q1.emitter.x1, q1.emitter.y0, e1 + 1.0, q1.emitter.y1)
-        s.stack(Box(e1, ROW - 1.5, e1 + COLUMN, ROW + 1.5), "metal2", "topmetal2")
-        self.terminal("e1", e1, ROW - 1.5)
+        c1 = q1.emitter.cx - TM2_SPACE / 2 - WIDE
+        s.stack(Box(c1, ROW + Q1_STRAP[0], c1 + WIDE, ROW + 5.0), "metal2", "topmetal2")
+        self.terminal("c1", c1, ROW + Q1_STRAP[0], WIDE)
+        e1 = q1.emitter.cx + TM2_SPACE / 2
+        s.stack(Box(e1, ROW - 1.5, e1 + WIDE, ROW + 1.5), "metal2", "topmetal2")
+        self.terminal("e1", e1, ROW - 1.5, WIDE)
 
         # STAGE ONE MIRROR REFERENCE
-        self.qref1 = s.place(Npn, npn(XQREF1_NX), e1 + COLUMN + 2.0 + 3.35, ROW)
+        self.qref1 = s.place(Npn, npn(XQREF1_NX), q1.box.x1 + 1.0 + 3.35, ROW)
 
         # CASCODE
-        b2 = self.qref1.box.x1 + 2.0
-        s.stack(Box(b2, ROW - 7.5, b2 + COLUMN, ROW - 4.5), "metal3", "topmetal2")
-        self.terminal("b2", b2, ROW - 7.5)
-        self.vcas_x = vcas = b2 + 2 * COLUMN
-        q2a, q2b, centre = pair(s, npn(XQ2_NX), vcas + COLUMN + 1.0 + 3.35, 4.0)
-        s.stack(Box(centre - COLUMN / 2, ROW - 1.5, centre + COLUMN / 2, ROW + 1.5), "metal2", "topmetal2")
-        self.terminal("e2", centre - COLUMN / 2, ROW - 1.5)
-        s.box("metal2", centre - 0.5, ROW - 6.5, centre + 0.5, ROW - STRAP[0])
-        s.via("metal2", Box(centre - 0.5, ROW - 6.5, centre + 0.5, ROW - 5.5))
-        s.box("metal3", b2 + 1.0, ROW - 6.5, centre + 0.5, ROW - 5.5)
-        self.c2_x = c2 = q2b.box.x1 - 1.0
-        s.box("metal2", q2b.emitter.x1, ROW + STRAP[0], c2 + 1.0, ROW + STRAP[1])
-        s.stack(Box(c2, ROW + STRAP[0], c2 + COLUMN, ROW + 5.0), "metal2", "topmetal2")
-        self.terminal("c2", c2, ROW + STRAP[0])
+        # b2 and e2 rise side by side in the gap, where the pair's straps meet.
+        q2a, q2b, centre = pair(s, npn(XQ2_NX), self.qref1.box.x1 + 1.0 + 3.35, 4.0, Q2_STRAP)
+        e2 = centre + TM2_SPACE / 2
+        s.stack(Box(e2, ROW - 1.5, e2 + WIDE, ROW + 1.5), "metal2", "topmetal2")
+        self.terminal("e2", e2, ROW - 1.5, WIDE)
+        b2 = centre - TM2_SPACE / 2 - COLUMN
+        s.via("metal2", Box(b2, ROW - STRAP[1], b2 + COLUMN, ROW - STRAP[0]))
+        s.stack(Box(b2, ROW - 3.2, b2 + COLUMN, ROW - 1.2), "metal3", "topmetal2")
+        self.terminal("b2", b2, ROW - 3.2)
+        c2 = q2b.box.x1 - 1.0
+        s.box("metal1", q2b.emitter.x1, q2b.collector.y0, c2 + 1.0, ROW + Q2_STRAP[1])
+        s.stack(Box(q2b.emitter.x1, ROW + Q2_STRAP[0], c2 + 1.0, ROW + Q2_STRAP[1]), "metal1", "metal2")
+        s.stack(Box(c2, ROW + Q2_STRAP[0], c2 + WIDE, ROW + 5.0), "metal2", "topmetal2")
+        self.terminal("c2", c2, ROW + Q2_STRAP[0], WIDE)
         self.q2 = (q2a, q2b)
+
+        # STAGE ONE SUPPLY
+        # The supply end of Ld1 is a vdd terminal beside c2, decoupled by xcdecv1
+        # under Q2B, whose top plate keeps a TopMetal1 space below the b2 landing.
+        # The same column runs down to the bus for the DC.
+        cdecv = s.place(Capacitor, cmim(XCDECV), c2 - XCDECV - 0.6, ROW - 4.5 - XCDECV)
+        vdd = c2 - TM2_SPACE - VDD_COLUMN
+        s.via("topmetal1", Box(vdd, cdecv.top.y1 - 3.0, vdd + VDD_COLUMN, cdecv.top.y1))
+        s.box("topmetal2", vdd, VDD_BUS[0], vdd + VDD_COLUMN, self.top)
+        s.label("topmetal2", "vdd", vdd + VDD_COLUMN / 2, self.top - 0.5)
+        self.bus_end = max(self.bus_end, vdd + VDD_COLUMN)
+
+        # CASCODE BASE DECOUPLING
+        # xcdecc lies under Q2A and the end of Q1, beside xcdecv1, as high as the
+        # e1 landing allows. vcas drops onto its top plate over Q2A, close to b2,
+        # so that Lb2 can stay a short strap and c1 stays near e2 for Lint.
+        self.cdecc = cdecc = s.place(Capacitor, cmim(XCDECC), cdecv.mim.x0 - 0.7 - XCDECC, ROW - 2.7 - XCDECC)
+        vcas = cdecc.top.x1 - WIDE
+        s.via("topmetal1", Box(vcas, cdecc.top.y1 - 3.0, vcas + WIDE, cdecc.top.y1))
+        self.terminal("vcas", vcas, cdecc.top.y1 - 3.0, WIDE)
 
         # STAGE ONE LOAD DAMPING
         self.rd1 = rd1 = s.place(Resistor, rppd(XRD1), c2 + 0.5, ROW - 9.0)
         pad = rd1.pads[1]
-        s.box("metal3", pad.x0, pad.y0, pad.x1, ROW + STRAP[0])
+        s.box("metal3", pad.x0, pad.y0, pad.x1, ROW + Q2_STRAP[0])
         s.stack(pad, "metal1", "metal3")
+        pad = rd1.pads[0]
+        tap = Box(pad.x0, ROW - 11.0, pad.x1, pad.y1)
+        s.stack(tap, "metal1", "topmetal1")
+        s.box("topmetal1", cdecv.top.x1 - 1.0, tap.y0, tap.x1, tap.y1)
 
         # COUPLING
         self.cc = cc = s.place(Capacitor, cmim(XCC), c2 + COLUMN + 2.5, ROW - XCC / 2 - 1.0)
@@ -405,9 +458,9 @@ class Core:
         self.qref3 = s.place(Npn, npn(XQREF3_NX), b3 + 2.5 + 1.0 + 3.35, ROW)
 
         # OUTPUT DEVICE
-        q3a, q3b, centre = pair(s, npn(XQ3_NX), self.qref3.box.x1 + 1.0 + 3.35, 4.0)
-        s.stack(Box(centre - COLUMN / 2, ROW - 1.5, centre + COLUMN / 2, ROW + 1.5), "metal2", "topmetal2")
-        self.terminal("e3", centre - COLUMN / 2, ROW - 1.5)
+        q3a, q3b, centre = pair(s, npn(XQ3_NX), self.qref3.box.x1 + 1.0 + 3.35, 4.0, Q3_STRAP)
+        s.stack(Box(centre - E3_COLUMN / 2, ROW - 1.5, centre + E3_COLUMN / 2, ROW + 1.5), "metal2", "topmetal2")
+        self.terminal("e3", centre - E3_COLUMN / 2, ROW - 1.5, E3_COLUMN)
         s.box("metal2", centre - 0.5, ROW - 6.5, centre + 0.5, ROW - STRAP[0])
         s.via("metal2", Box(centre - 0.5, ROW - 6.5, centre + 0.5, ROW - 5.5))
         s.box("metal3", b3 + 1.0, ROW - 6.5, centre + 2.0, ROW - 5.5)
@@ -423,9 +476,10 @@ class Core:
         # The c3 terminal rises straight off Ct's top plate and vdd3 leaves its
         # bottom plate beside it, so the tank loop closes at the terminals.
         c3 = q3b.box.x1 - 1.0
-        s.box("metal2", q3b.emitter.x1, ROW + STRAP[0], c3 + 1.0, ROW + STRAP[1])
-        s.stack(Box(c3, ROW + 1.0, c3 + COLUMN, ROW + 5.0), "metal2", "topmetal1")
-        self.ct = ct = s.place(Capacitor, cmim(XCT), c3 + COLUMN + 2.0, self.top - 3.6 - XCT)
+        s.box("metal1", q3b.emitter.x1, q3b.collector.y0, c3 + 1.0, ROW + Q3_STRAP[1])
+        s.stack(Box(q3b.emitter.x1, ROW + Q3_STRAP[0], c3 + 1.0, ROW + Q3_STRAP[1]), "metal1", "metal2")
+        s.stack(Box(c3, ROW + 1.0, c3 + WIDE, ROW + 5.0), "metal2", "topmetal1")
+        self.ct = ct = s.place(Capacitor, cmim(XCT), c3 + WIDE + 2.0, self.top - 3.6 - XCT)
         s.box("topmetal1", c3, ROW + 1.0, ct.top.x0 + 1.0, ROW + 3.0)
         terminal = ct.mim.x0 + 0.5
         s.via("topmetal1", Box(terminal, ct.top.y0, terminal + COLUMN, ct.top.y1))
@@ -484,36 +538,31 @@ class Core:
         self.decaps.append(("bias1", XCDEC1, Box(bias1 + 1.5, DECAP_TAP[0], bias1 + 4.0, DECAP_TAP[1]), "metal2"))
         s.box("metal2", bias1, DECAP_TAP[0], bias1 + 2.0, DECAP_TAP[0] + 0.5)
 
-        # CASCODE BASE
-        vcas = self.vcas_x
-        rcas = s.place(Resistor, rppd(XRCAS), vcas + 0.5, PAD_ROW)
-        self.vdd_stack(rcas.pads[0])
+        # CASCODE BASE FEED
+        # xrcas sits just below xcdecc, clear of the te bus, with a TopMetal2
+        # strap from its vdd end down to the bus.
+        cdecc = self.cdecc
+        rcas = s.place(Resistor, rppd(XRCAS), cdecc.top.x1 - 2.4, cdecc.bottom.y0 - 4.5)
         pad = rcas.pads[1]
-        tap = Box(vcas, DECAP_TAP[0], vcas + COLUMN, DECAP_TAP[1])
-        s.stack(tap, "metal1", "topmetal2")
-        s.box("metal1", pad.x0, pad.y0, pad.x1, tap.y0 + 0.5)
+        tap = Box(pad.x0, pad.y0, pad.x1, pad.y0 + 1.8)
+        s.stack(tap, "metal1", "topmetal1")
+        s.box("topmetal1", tap.x0, tap.y0, tap.x1, cdecc.top.y0 + 1.0)
         self.vss_hole(tap)
-        self.terminal("vcas", vcas, tap.y0)
-        self.decaps.append(("vcas", XCDECC, Box(vcas + 5.0, DECAP_TAP[0], vcas + 7.5, DECAP_TAP[1]), "topmetal1"))
-        s.box("topmetal1", vcas, tap.y0, vcas + 7.5, tap.y1)
-
-        # STAGE ONE LOAD DAMPING SUPPLY
-        pad = self.rd1.pads[0]
-        c2 = self.c2_x
-        tap = Box(c2, PLANE_TOP - 1.0, c2 + COLUMN, pad.y0 - 0.2)
+        pad = rcas.pads[0]
+        tap = Box(pad.x0 - 0.2, pad.y0 - 1.8, pad.x1 + 0.2, pad.y1)
         s.stack(tap, "metal1", "topmetal2")
-        s.box("metal1", pad.x0, tap.y1 - 0.5, pad.x1, pad.y1)
-        s.box("topmetal2", c2, VDD_BUS[0], c2 + COLUMN, tap.y1)
+        s.box("topmetal2", tap.x0, VDD_BUS[0], tap.x1, tap.y1)
         self.vss_hole(tap)
+        self.bus_end = max(self.bus_end, tap.x1)
 
         # COLLECTOR SUPPLY
         vdd3 = self.vdd3_drop
         rdrop = s.place(Resistor, rppd(XRDROP), vdd3 + COLUMN / 2 - XRDROP[0] / 2, PAD_ROW)
         self.vdd_stack(rdrop.pads[0])
         pad = rdrop.pads[1]
-        tap = Box(vdd3, DECAP_TAP[0], vdd3 + COLUMN, DECAP_TAP[1])
+        tap = Box(vdd3, DECAP_TAP[0], vdd3 + 3.4, DECAP_TAP[1])
         s.stack(tap, "metal1", "topmetal2")
-        s.box("metal1", pad.x0, pad.y0, pad.x1, tap.y0 + 0.5)
+        s.box("metal1", pad.x0, pad.y0, pad.x1, tap.y1)
         s.box("topmetal2", vdd3, tap.y0, vdd3 + 2.5, self.top - 1.9)
         self.vss_hole(tap)
         self.decaps.append(("vdd3", XCDEC, Box(vdd3 - 7.5, DECAP_TAP[0], vdd3 - 5.0, DECAP_TAP[1]), "topmetal1"))
@@ -546,7 +595,7 @@ class Core:
         s.box("metal2", bias3, DECAP_TAP[0], bias3 + 8.0, DECAP_TAP[0] + 0.5)
 
     def decoupling(self):
-        """Decoupling along the bottom edge: each cap under the tap of its net, the vdd caps in the gaps."""
+        """Decoupling along the bottom edge: each cap under the tap of its net, xcdecv2 in a gap."""
         s = self.s
         placed, x = [], 0.6
         for net, side, tap, lower in sorted(self.decaps, key=lambda cap: cap[2].x0):
@@ -559,18 +608,13 @@ class Core:
         for start, side, _, _ in placed:
             free.append((x, start - 2.0))
             x = start + side + 2.0
-        supply = []
-        for start, end in free:
-            while len(supply) < 2 and end - start >= XCDECV:
-                supply.append(start)
-                start += XCDECV + 2.0
-        if len(supply) < 2:
+        supply = next((start for start, end in free if end - start >= XCDECV), None)
+        if supply is None:
             raise ValueError("no room for the vdd decoupling")
-        for x in supply:
-            cap = s.place(Capacitor, cmim(XCDECV), x, 0.6)
-            strip = Box(cap.top.cx - 4.0, cap.top.y1 - 1.0, cap.top.cx + 4.0, VDD_BUS[1] - 0.5)
-            s.rect("topmetal1", strip)
-            s.via("topmetal1", Box(strip.x0, VDD_BUS[0] + 0.5, strip.x1, strip.y1))
+        cap = s.place(Capacitor, cmim(XCDECV), supply, 0.6)
+        strip = Box(cap.top.cx - 4.0, cap.top.y1 - 1.0, cap.top.cx + 4.0, VDD_BUS[1] - 0.5)
+        s.rect("topmetal1", strip)
+        s.via("topmetal1", Box(strip.x0, VDD_BUS[0] + 0.5, strip.x1, strip.y1))
         for x, side, tap, lower in placed:
             cap = s.place(Capacitor, cmim(side), x, 0.6)
             s.box("topmetal1", tap.x0, cap.top.y1 - 1.0, tap.x1, tap.y1)
