@@ -1,17 +1,25 @@
-* Detector block alone: known differential tones at the outputs, pin voltages with the tone off and on
+* Detector in the amplifier: known differential tones forced onto the outputs, pin voltages with the tone off and on
 .param vdd=1.5
 .param ftone=60.5e9
 .param amplitude=40e-3
-.include ../netlist/detector.sp
+.include ../netlist/lna.sp
 .include bondwire.sp
 
-* TEST ENABLE
+* SUPPLY AND TEST ENABLE
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
 vte tein 0 {vdd}
 xte tein te bondwire
 
+* QUIET INPUTS
+rsource rfin 0 50
+cpad rfin 0 30f
+rtx tx 0 50
+
 * OUTPUT NODES
-* Each side sees 50 ohm to ground, the 100 ohm load, and a 50 ohm source for the balun,
-* with the 20 fF load per side. The tone starts at t = 0 from the operating point.
+* Each side has the 100 ohm load with 20 fF and the balun, and is driven from a
+* 50 ohm source. The amplitude is read at the pins. The tone starts at t = 0 from
+* the operating point.
 bsourcep sourcep 0 v = {2*amplitude}*sin(2*pi*{ftone}*time)*min(1, time/100p)
 bsourcen sourcen 0 v = {-2*amplitude}*sin(2*pi*{ftone}*time)*min(1, time/100p)
 rsourcep sourcep outp 50
@@ -20,7 +28,7 @@ rloadp outp 0 50
 cloadp outp 0 20f
 rloadn outn 0 50
 cloadn outn 0 20f
-xdut outp outn te det detref 0 detector
+xdut rfin outp outn tx te det detref vdd 0 lna
 
 .control
 set wr_singlescale

@@ -13,11 +13,11 @@ XCIN = 11.7
 XQ1_NX = 8
 XRCH1 = (0.5, 2.6)
 XQ2_NX = 9                # xq2a and xq2b
-XRD1 = (2.0, 4.5)
+XRD1 = (2.0, 5.9)
 XCC = 14.0
 XRCH3 = (0.5, 2.6)
 XQ3_NX = 4                # xq3a and xq3b
-XCT = 8.8
+XCT = 7.4
 XRDROP = (10.0, 1.75)
 XCDEC = 30.0
 XRREF1 = (2.0, 7.0)
@@ -438,14 +438,17 @@ class Core:
         self.terminal("vcas", vcas, cdecc.top.y1 - 3.0, WIDE)
 
         # STAGE ONE LOAD DAMPING
-        self.rd1 = rd1 = s.place(Resistor, rppd(XRD1), c2 + 0.5, ROW - 9.0)
+        # Rd1 grows downwards from under the row, so its top end stays where c2 lands.
+        drop = XRD1[1] - 4.5
+        self.rd1 = rd1 = s.place(Resistor, rppd(XRD1), c2 + 0.5, ROW - 9.0 - drop)
         pad = rd1.pads[1]
         s.box("metal3", pad.x0, pad.y0, pad.x1, ROW + Q2_STRAP[0])
         s.stack(pad, "metal1", "metal3")
         pad = rd1.pads[0]
-        tap = Box(pad.x0, ROW - 11.0, pad.x1, pad.y1)
+        tap = Box(pad.x0, ROW - 11.0 - drop, pad.x1, pad.y1)
         s.stack(tap, "metal1", "topmetal1")
         s.box("topmetal1", cdecv.top.x1 - 1.0, tap.y0, tap.x1, tap.y1)
+        self.vss_hole(tap)
 
         # COUPLING
         self.cc = cc = s.place(Capacitor, cmim(XCC), c2 + COLUMN + 2.5, ROW - XCC / 2 - 1.0)

@@ -7,19 +7,19 @@
 xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn tx te det detref vdd vss lna_core
 
 * INPUT MATCH
-xlg g1 b1 vss coil l=182p route=7p
-xle1 e1 vss vss coil l=28p route=3p
+xlg g1 b1 vss coil l=173p route=7p
+xle1 e1 vss vss coil l=21p route=3p
 
 * STAGE ONE
-xlint c1 e2 vss coil l=25.5p route=4.3p
+xlint c1 e2 vss coil l=27p route=4.3p
 * Lb2 of 30 pH left K at 0.74 near 64 GHz at fast_cold, so the cascode base coil is short
-xlb2 vcas b2 vss coil l=10p route=8p
+xlb2 vcas b2 vss coil l=2p route=8p
 * with Rd1 and the Miller capacitance of Q3, c2 peaks near 57 GHz
-xld1 vdd c2 vss coil l=49p route=5.8p
+xld1 vdd c2 vss coil l=37p route=5.8p
 
 * STAGE TWO
-xle3 e3 vss vss coil l=12.5p route=2.8p
+xle3 e3 vss vss coil l=14p route=2.8p
 * with Ct the primary resonates near 64 GHz, loaded by 25 ohm from the 100 ohm load
-xbalun c3 vdd3 outp outn vss vss balun lp=24p k=0.75 khalf=0.6 feed=6p route=1.4p
+xbalun c3 vdd3 outp outn vss vss balun lp=35p k=0.75 khalf=0.6 feed=6p route=1.4p
 
 .ends lna

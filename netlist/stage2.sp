@@ -17,7 +17,7 @@ xq3b c3 b3 e3 vss npn13G2 Nx=4
 * BALUN TANK
 * Ct resonates the primary near 64 GHz. It is placed at the c3 and vdd3 terminals,
 * so the tank loop is the balun with its two feeds.
-xct c3 vdd3 cap_cmim w=8.8u l=8.8u
+xct c3 vdd3 cap_cmim w=7.4u l=7.4u
 
 * COLLECTOR SUPPLY
 * The drop of about 0.35 V at fast_cold keeps Q3's VCE below BVCEO (1.4 V) at
