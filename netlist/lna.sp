@@ -12,7 +12,8 @@ xle1 e1 vss vss coil l=21p route=3p
 
 * STAGE ONE
 xlint c1 e2 vss coil l=27p route=4.3p
-* Lb2 of 30 pH left K at 0.74 near 64 GHz at fast_cold, so the cascode base coil is short
+* A cascode base inductance of 30 pH left K at 0.74 near 64 GHz at fast_cold, so
+* the coil is short. With its feeds and the core route it is 22 pH.
 xlb2 vcas b2 vss coil l=2p route=8p
 * with Rd1 and the Miller capacitance of Q3, c2 peaks near 57 GHz
 xld1 vdd c2 vss coil l=37p route=5.8p
