@@ -1,67 +1,88 @@
 # 57 to 64 GHz LNA for IHP SG13G2
 
-This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG13G2. It takes a single-ended input from a 50 ohm pad and drives 100 ohm differential through a 1:2 balun. Stage one is a degenerated cascode and stage two a capacitively coupled, degenerated common-emitter whose balun primary resonates near the upper band edge. A loopback test mode injects a tone from the transmit path and reads it on a DC detector, so a production tester can check the gain without mm-wave instruments.
+This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG13G2. It takes a single-ended input from a 50 ohm pad and drives 100 ohm differential through a 1:2 balun. Stage one is a degenerated cascode whose load (Ld1, damped by the rppd `Rd1`) resonates near 57 GHz in the assembled amplifier. Stage two is a capacitively coupled, degenerated common-emitter whose balun primary, resonated by the cap_cmim `Ct`, peaks near 64 GHz. The two tanks are stagger tuned, so the product of the two responses is flat across 57 to 64 GHz. A loopback test mode injects a tone from the transmit path and reads it on a DC detector, so a production tester can check the gain without mm-wave instruments.
 
 ```
   tx ── Msw ── Ccpl ──┐    Mterm to vss (te)
                       │    │
   rfin ───────────────┴────┴── Cin ── Lg ── Q1 ── Lint ── Q2 ── Cc ── Q3 ── balun 1:2 ──┬── outp ── Cd ── Qdp ──┐
    │                                        │             │  │         │    ct = vss    │                       ├── det
-  pad 30 fF                                Le1          Lb2  Ld1      Le3               └── outn ── Cd ── Qdn ──┘
-                                           vss          vcas vdd      vss
+  pad 30 fF                                Le1          Lb2  Ld1||Rd1  Le3  primary||Ct  └── outn ── Cd ── Qdn ──┘
+                                           vss          vcas vdd      vss  to vdd3          replica pair ── detref
 ```
 
-The coils and the balun are lumped models with a Q of 12 at 60.5 GHz and sit outside the drawn core `lna_core`. Bias comes from HBT mirrors fed through rppd from `vdd`. In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector.
+The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3 stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
 
 ## Ports
 
 | Pin | Kind | Notes |
 |---|---|---|
 | `rfin` | RF input | 50 ohm, 30 fF pad; open at the production tester |
-| `outp`, `outn` | RF output | 100 ohm differential, 20 fF a side, 0 V DC in both modes |
+| `outp`, `outn` | RF output | 100 ohm differential, 20 fF a side, 0 V DC in both modes; the load must be present in test mode |
 | `tx` | RF input, test | loopback tone, 50 ohm, -10 dBm |
 | `te` | digital input | test enable, 0 V or `vdd`; powers the detector |
-| `det` | DC output | detector reading, for a high-impedance voltmeter |
+| `det`, `detref` | DC output | detector and replica readings, for a high-impedance voltmeter |
 | `vdd`, `vss` | supply | 1.425 to 1.575 V |
 
 ## Results
 
-Every figure below is from the schematic (`netlist/`, with estimated wire loads), made by `signoff run signoff/lna.toml` on this tree. No layout is drawn yet, so no figure is from an extracted netlist. Corners are those of the lock file: tt (1.5 V, 27 C), slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425 V, -20 C) and fast_cold (ff, bcs, 1.575 V, -20 C).
+Every figure below is from `signoff run signoff/lna.toml` on this tree, with `lna_core` and its reference `reference_core` drawn by `layout/lna_core.py` and simulated as Magic extracted them (capacitance only). The coils and the balun are schematic models by design, which is why signoff marks each row "met on the schematic" (see `doc/notes.rst`). The wiring inductance inside the core, which extraction leaves out, is added to the coil feeds. Corners are those of the lock file: tt (1.5 V, 27 C), slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425 V, -20 C) and fast_cold (ff, bcs, 1.575 V, -20 C).
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Gain, lowest 57 to 64 GHz (dB) | at least 10 | 17.52 | 12.28 | 15.60 | 19.30 |
-| Gain ripple (dB) | at most 3 | 0.51 | 2.07 | 1.41 | 1.35 |
-| Noise figure, highest (dB) | at most 6.5 | 4.55 | 6.29 | 4.55 | 3.40 |
-| S11, highest (dB) | at most -7 | -13.86 | -8.36 | -10.51 | -9.14 |
-| K, lowest 1 to 100 GHz | above 1 | 6.31 | 10.46 | 6.30 | 4.06 |
-| Delta, highest 1 to 100 GHz | below 1 | 0.912 | 0.910 | 0.912 | 0.913 |
-| Supply power (mW) | at most 20, tt | 17.89 | | | |
-| Test-mode gain error (dB) | at most 2 | 0.07 | 0.55 | 0.08 | 0.44 |
-| Loading by disabled test blocks (dB) | at most 0.3 | 0.20 | 0.18 | 0.18 | 0.25 |
-| Q1 VCE (V) | at least 0.4 | 0.677 | 0.650 | 0.562 | 0.713 |
-| Tone gain in transient, 60.5 GHz (dB) | at least 10 | 18.11 | 13.84 | 16.90 | 20.30 |
-| Ringing in the quiet interval (mV) | at most 1 (project row) | 0.036 | 0.125 | 0.105 | 0.016 |
+| Gain, lowest 57 to 64 GHz (dB) | at least 10 | 17.70 | 12.93 | 15.59 | 20.19 |
+| Gain ripple (dB) | at most 3 | 1.07 | 2.24 | 1.91 | 1.18 |
+| Noise figure, highest (dB) | at most 6.5 | 3.96 | 5.55 | 3.95 | 2.90 |
+| S11, highest (dB) | at most -7 | -15.22 | -10.22 | -11.85 | -9.70 |
+| K, lowest 1 to 100 GHz | above 1 | 6.24 | 10.75 | 7.05 | 3.61 |
+| Delta, highest 1 to 100 GHz | below 1 | 0.909 | 0.906 | 0.909 | 0.911 |
+| Supply power (mW) | at most 20, tt | 18.40 | | | |
+| Test-mode gain error (dB) | at most 2 | 0.49 | 0.10 | 0.27 | 0.88 |
+| Loading by disabled test blocks (dB) | at most 0.3 | 0.094 | 0.047 | 0.069 | 0.150 |
+| Q1 VCE (V) | at least 0.4 | 0.664 | 0.637 | 0.551 | 0.700 |
+| Tone gain in transient, 60.5 GHz (dB) | at least 10 | 18.66 | 14.36 | 16.91 | 21.35 |
+| Ringing in the quiet interval (mV, project row) | at most 1 | 0.034 | 0.155 | 0.180 | 0.009 |
+| Q3 VCE (V, project row) | at most 1.4 | 1.173 | 1.138 | 1.160 | 1.204 |
+| Stage-one load resonance (GHz, project row) | 55 to 59, tt | 58.5 | | | |
+| Balun resonance (GHz, project row) | 63 to 68, tt | 64.5 | | | |
 
-The same run holds the mismatch rows at tt: the lowest gain over 20 samples is 16.56 dB, and the largest test-mode error over 8 samples is 0.59 dB. The lowest Q1 VCE over 20 samples at slow_cold is 0.554 V. The model rows (agreement with the transistors, input compression, noise-figure spread) are not measured, because the model is not built yet.
+The mismatch rows, with fixed seeds, in the same run:
 
-The plots are from `make typical` at tt, on the schematic.
+| Row | Corner | Samples | Range | Limit |
+|---|---|---|---|---|
+| Gain, lowest (dB) | tt | 20 | 16.35 to 18.49 | at least 10 |
+| Test-mode gain error (dB) | tt | 8 | 0.24 to 0.69 | at most 2 |
+| Q1 VCE (V) | slow_cold | 20 | 0.543 to 0.562 | at least 0.4 |
+| Q3 VCE (V) | fast_cold | 20 | 1.113 to 1.268 | at most 1.4 |
+| Noise figure, highest (dB) | slow_hot | 20 | 5.50 to 5.81 | at most 6.5 |
+
+The model rows (agreement with the transistors, input compression, noise-figure spread) are not measured, because the model is not built yet.
+
+The plots are from `make typical` at tt, on the extracted core.
 
 | Gain | Noise figure | S11 |
 |---|---|---|
 | ![gain](doc/plots/gain.png) | ![noise figure](doc/plots/nf.png) | ![S11](doc/plots/s11.png) |
 
+![layout of lna_core](doc/plots/layout.png)
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, and it is run in CI on each configuration in `signoff/`. Only a last line of SIGNOFF PASS means signed off. The run currently ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet: the model bench and its rows, the layout of `lna_core`, the layout fault and a circuit fault that moves a figure of the model. Two circuit faults are planted and caught (`tests/faults/`). The stagger tuning is also listed there, because stage one's load resonates above the band rather than near 57 GHz (see `doc/notes.rst`).
+The project needs `signoff`, the sign-off tool installed on this machine, and it is run in CI on each configuration in `signoff/`. Only a last line of SIGNOFF PASS means signed off.
+
+- `signoff/lna_core.toml` (kind analog) checks the drawn core and its reference: DRC in the kit's KLayout decks, LVS by Magic and netgen, extraction, and the core's DC supply current at tt, slow_hot and fast_cold. It ends SIGNOFF PASS.
+- `signoff/lna.toml` (kind models) holds every locked row and the project's own rows, on the extracted core. It ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet: the Verilog-A model bench and its rows, and the circuit fault that moves a figure of the model.
+
+Four faults are planted and caught (`tests/faults/`): a long cascode base coil (ringing), the cascode base coil returned to `vdd3` (Q1 headroom), a stale output route in the layout (loading by the test blocks), and a resistive cascode divider in the schematic of the drawn core, which LVS catches.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`, Python 3 with `venv`, `make`, `patch` and `rsync`. `.ci/run` installs the Debian packages and the Python packages.
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`, Python 3 with `venv`, `make`, `patch` and `rsync`. `.ci/run` installs the Debian packages and the Python packages (gdstk and KLayout's Python module among them).
 
 ```
-make typical    # sets up .venv, runs every locked bench at tt, prints the table, writes doc/plots
-make test       # sets up .venv, runs pytest, then signoff run on each configuration in signoff/
+make layout     # draws lna_core and reference_core into build/gds
+make typical    # runs every locked bench at tt, prints the table, writes doc/plots
+make test       # runs pytest, then signoff run on each configuration in signoff/
 ```
 
 Other targets are run outside CI, and their results are recorded in `doc/notes.rst`.
@@ -69,24 +90,28 @@ Other targets are run outside CI, and their results are recorded in `doc/notes.r
 | Target | Does |
 |---|---|
 | `make sizing` | sweeps npn13G2 in ngspice and prints the first-cut sizes against the netlist |
-| `make detector` | detector block bench with known tones, at the four corners |
-| `make stages` | stage-alone AC benches, gain and load resonance, at the four corners |
+| `make detector` | detector bench with known tones forced onto the outputs, at the four corners |
+| `make stages` | stage gains and the two load resonances in the assembled amplifier, at the four corners |
+| `make drift` | test-mode readings with drift between them and the output load off nominal, at slow_hot |
+| `make breakdown` | Q3's peak VCE under a -25 dBm tone against its base-current reversal voltage, at fast_cold |
 | `make crossings` | every bench at slow and cold, fast and hot at 1.425 V, and passives against transistors |
 | `make coupler-table` | writes `data/coupler_table.csv` from the loopback bench at tt, `rfin` open |
 | `make detector-k` | writes `data/detector_k.csv` from the detector bench at tt |
 | `make cputime` | CPU seconds of each bench at tt |
 
-The two tables in `data/` are generated files, committed with the benches that write them. The test-mode estimate uses them unchanged at every corner and sample.
+The two tables in `data/` are generated files, committed with the benches that write them, and were taken on the extracted core. The test-mode estimate uses them unchanged at every corner and sample.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `coil`, `balun`, `wires`, `lna` |
+| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `lna` |
+| `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells |
 | `benches/` | ngspice decks and the scripts that read them |
-| `measure/` | S-parameters, noise figure, Fourier gain and the test-mode estimate |
+| `measure/` | S-parameters, noise figure, Fourier gain, the test-mode estimate and the device measures |
 | `sizing/` | device sweep and first-cut sizing |
-| `signoff/` | `lna.toml`, the copy of the locked limits, and the pending list |
+| `signoff/` | `lna.toml`, `lna_core.toml`, the copy of the locked limits, and the pending list |
 | `crossings/` | corners for the crossing runs, outside CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tools/` | plots, the layout picture and the CPU-time script |
 | `doc/` | design notes, the design review table and the plots |
