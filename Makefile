@@ -49,9 +49,9 @@ stages: setup
 	$(SIGNOFF) sim signoff/lna.toml stage1 stage2 --corner $(CORNERS) --samples 0
 
 # TEST-MODE DRIFT BETWEEN READINGS, SLOW_HOT
-# The warm-pair case alters the detector devices by name, so it runs on the schematic.
-drift: setup
-	$(SIGNOFF) sim signoff/lna.toml drift --corner slow_hot --samples 0 --schematic
+# The warm-pair case alters the detector devices by their names in the extracted core.
+drift: setup layout
+	$(SIGNOFF) sim signoff/lna.toml drift --corner slow_hot --samples 0
 
 # Q3 SWING UNDER A -25 DBM TONE, FAST_COLD
 breakdown: setup

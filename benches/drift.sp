@@ -88,10 +88,11 @@ foreach frequency 57e9 60.5e9 64e9
   wrdata drift_te_high_{$frequency}.txt v(te) v(det) v(detref) v(dietemp)
   alterparam tedelta=0
 
-  * The pair's own dtemp is altered after the reset, which would restore it.
+  * The pair's own dtemp is altered after the reset, which would restore it. The
+  * names are those of the extracted core, where xdetector/xqdp becomes xdetector_xqdp.
   reset
-  alter @q.xdut.xcore.xdetector.xqdp.qnpn13g2[dtemp] = 0.1
-  alter @q.xdut.xcore.xdetector.xqdn.qnpn13g2[dtemp] = 0.1
+  alter @q.xdut.xcore.xdetector_xqdp.qnpn13g2[dtemp] = 0.1
+  alter @q.xdut.xcore.xdetector_xqdn.qnpn13g2[dtemp] = 0.1
   save v(te) v(det) v(detref) v(dietemp)
   tran 0.4p 10n 0 0.4p
   wrdata drift_warm_pair_{$frequency}.txt v(te) v(det) v(detref) v(dietemp)

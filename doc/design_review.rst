@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the lock file and the plan. Findings R1 to R7 came from that
 review. S1 to S3 came from a second reading of the plan and the specification,
 without simulation. Each row gives the failing case, its severity, what was
-done and the run that covers it. All runs are on the schematic.
+done and the run that covers it. The figures in rows R1 to S2 are those of the
+first circuit, on the schematic. ``doc/notes.rst`` gives the present ones.
 
 .. list-table::
    :header-rows: 1
@@ -94,19 +95,21 @@ done and the run that covers it. All runs are on the schematic.
      - After extraction there is no reference circuit without the test
        blocks, so the loading row cannot be measured.
      - serious
-     - Not built yet. The layout script must also draw ``lna_core`` without
-       the loopback, the detector and their routing, and the extraction of
-       that variant is the ``testoff`` reference. On the schematic the
-       reference is checked line by line against ``lna`` and ``lna_core``.
-     - ``lna_core_layout`` in ``signoff/pending``,
-       ``tests/test_bench_netlists.py``.
+     - ``layout/lna_core.py`` also draws ``reference_core``, the same core
+       without the loopback, the detector and their routing, from the same
+       placement code. Its extraction is the ``testoff`` reference.
+     - ``testoff`` at four corners (row ``testmode_loading``), LVS of
+       ``reference_core`` in ``signoff/lna_core.toml``,
+       ``tests/test_bench_netlists.py`` for the schematic, and the layout
+       fault ``tests/faults/output_stub.patch``.
 
 Review of the first circuit
 ---------------------------
 
 The first circuit, with every block as transistors on the schematic, was read
 as a design review in the same way. Findings D1 to D11 came from it. The
-circuit and its benches were then repaired, and no limit was eased.
+circuit and its benches were then repaired, and no limit was eased. The runs
+named below are on the extracted core unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +126,9 @@ circuit and its benches were then repaired, and no limit was eased.
        capacitance and read the resonance 8 to 9 GHz high.
      - serious
      - Stage one's load (Ld1 with ``Rd1``, an rppd across it) resonates near
-       57 GHz in the assembled amplifier, and the balun primary (24 pH with
-       ``Ct``) near 64 GHz. Both stage benches now load the tank with the
-       whole amplifier.
+       57 GHz in the assembled amplifier (58.5 GHz at tt), and the balun
+       primary (35 pH with ``Ct``) near 64 GHz (64.5 GHz at tt). Both stage
+       benches now load the tank with the whole amplifier.
      - Project rows ``stage1_resonance`` and ``balun_resonance`` at tt, and
        the locked rows at four corners.
    * - D2
@@ -145,8 +148,9 @@ circuit and its benches were then repaired, and no limit was eased.
        50 ohm and decoupled by a 30 um cmim.
      - Project rows ``q3_breakdown`` (every corner) and
        ``q3_breakdown_mismatch`` (20 samples at fast_cold), and the
-       ``breakdown`` bench at fast_cold (peak under a -25 dBm tone against
-       the base-current reversal voltage).
+       ``breakdown`` bench at fast_cold: 1.204 V at rest and 1.268 V at
+       most over mismatch, and a peak of 1.425 V under a -25 dBm tone
+       against a base-current reversal at 1.744 V.
    * - D4
      - The test-mode estimate came from device currents inside the core.
      - serious
@@ -172,12 +176,14 @@ circuit and its benches were then repaired, and no limit was eased.
      - serious
      - A replica pair on its own load gives ``detref``, and the ratio is
        taken against it in each state.
-     - ``drift`` at slow_hot (10 K and 10 mV between readings).
+     - ``make drift`` at slow_hot: 0.10 dB with 10 K or 10 mV between
+       readings, against 0.10 dB nominal.
    * - D8
      - The estimate assumes the 100 ohm load in test mode.
      - minor
      - The load is a test condition of the tester procedure.
-     - ``drift`` at slow_hot with the load 20 percent high and low.
+     - ``make drift`` at slow_hot: 1.03 dB and 1.13 dB with the load
+       20 percent high and low.
    * - D9
      - A 1.14 um cmim breaks MIM.f, and probes into the core fail on the
        extracted netlist.
@@ -191,11 +197,14 @@ circuit and its benches were then repaired, and no limit was eased.
      - serious
      - ``Ct`` sits at the ``c3`` and ``vdd3`` terminals of the core, and the
        balun model has a feed at both primary ends.
-     - Recorded in ``doc/notes.rst`` with the feed raised by 5 pH.
+     - Recorded in ``doc/notes.rst`` with the feed raised by 5 pH: the balun
+       falls from 64.5 to 62.5 GHz at tt and the slow_hot ripple rises from
+       2.24 to 2.58 dB.
    * - D11
      - The replica cancels uniform drift but not a temperature difference
        between the pairs, or ``te`` read apart from ``det``.
      - serious
      - The four detector devices are drawn as a cross-coupled quad, and the
        tester reads ``te``, ``det`` and ``detref`` at one instant.
-     - ``drift`` at slow_hot (the pair 0.1 K warmer, ``te`` stepped 10 mV).
+     - ``make drift`` at slow_hot: 0.10 dB with the pair 0.1 K warmer and
+       0.25 dB with ``te`` read 10 mV apart.

@@ -3,15 +3,15 @@
 .subckt bias vdd bias1 bias3 vcas vss
 
 * STAGE ONE REFERENCE
-* (1.5 V - 0.85 V) / 1.15 kohm = 0.56 mA. N = 8 gives 4.25 mA at tt, because the
-* DC drop of Le1 takes about 3 mV off the VBE of Q1.
+* (1.5 V - 0.85 V) / 0.96 kohm = 0.68 mA. Stage one takes 4.95 mA at tt, a little
+* under N = 8 times, because the DC drop of Le1 takes a few mV off the VBE of Q1.
 xrref1 vdd bias1 vss rppd w=2u l=7u
 xqref1 bias1 nbase1 vss vss npn13G2 Nx=1
 xrbase1 bias1 nbase1 vss rppd w=0.5u l=21u
 xcdec1 bias1 vss cap_cmim w=20u l=20u
 
 * STAGE TWO REFERENCE
-* 0.78 mA, N = 8 gives 6.4 mA at tt
+* 0.78 mA in the reference, and stage two takes 5.9 mA at tt
 xrref3 vdd bias3 vss rppd w=2u l=6.2u
 xqref3 bias3 nbase3 vss vss npn13G2 Nx=1
 xrbase3 bias3 nbase3 vss rppd w=0.5u l=21u

@@ -2,7 +2,7 @@
 .subckt stage1 b1 e1 c1 e2 b2 c2 bias1 vdd vss
 
 * INPUT DEVICE
-* Nx = 8 puts Re Zopt near 50 ohm. At 4.25 mA it runs 0.53 mA per Nx, above the
+* Nx = 8 puts Re Zopt near 50 ohm. At 4.95 mA it runs 0.62 mA per Nx, above the
 * 85 C noise optimum of 0.29 mA per Nx (0.08 dB of NFmin), to keep stage-one gain
 * at slow_hot.
 xq1 c1 b1 e1 vss npn13G2 Nx=8

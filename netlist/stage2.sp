@@ -10,7 +10,7 @@ xcc c2 b3 cap_cmim w=14u l=14u
 xrch3 bias3 b3 vss rppd w=0.5u l=2.6u
 
 * OUTPUT DEVICE
-* two Nx = 4 devices at 6.4 mA run at 0.8 mA per Nx, fT near 285 GHz (80 percent of its peak)
+* two Nx = 4 devices at 5.9 mA run at 0.73 mA per Nx, fT near 280 GHz
 xq3a c3 b3 e3 vss npn13G2 Nx=4
 xq3b c3 b3 e3 vss npn13G2 Nx=4
 
