@@ -516,30 +516,7 @@ class Core:
         s = self.s
 
         # STAGE ONE MIRROR
-        q = self.qref1
-        npn_straps(s, q, collector="metal2", base="metal2", emitter="metal4")
-        s.box("metal4", q.emitter.x0, PLANE_TOP - 1.0, q.emitter.x1, q.emitter.y1)
-        s.via("metal4", Box(q.emitter.x0, PLANE_TOP - 1.0, q.emitter.x1, PLANE_TOP))
-        bias1 = q.box.x1 + 0.3
-        s.box("metal2", q.emitter.x1, ROW + STRAP[0], bias1 + 0.5, ROW + STRAP[1])
-        rbase1 = s.place(Resistor, rppd(XRBASE1), q.x - XRBASE1[0] / 2, ROW - 13.5 - XRBASE1[1] - 0.43)
-        top, bottom = rbase1.pads[1], rbase1.pads[0]
-        s.box("metal2", top.cx - 0.25, top.y0, top.cx + 0.25, ROW - STRAP[0])
-        s.via("metal1", top)
-        s.via("metal1", bottom)
-        s.box("metal2", bottom.x0, bottom.y0, bias1 + 0.5, bottom.y1)
-        rch1 = self.rch1.pads[0]
-        s.stack(rch1, "metal1", "metal3")
-        s.box("metal3", min(rch1.x0, bias1), rch1.y0 - 0.2, max(rch1.x1, bias1 + 0.5), rch1.y1 + 0.2)
-        s.via("metal2", Box(bias1, rch1.y0 - 0.2, bias1 + 0.5, rch1.y1 + 0.2))
-        rref1 = s.place(Resistor, rppd(XRREF1), bias1 - 3.5, PAD_ROW)
-        self.vdd_stack(rref1.pads[0])
-        pad = rref1.pads[1]
-        s.via("metal1", pad)
-        s.box("metal2", pad.x0, pad.y0, bias1 + 0.5, pad.y1)
-        s.box("metal2", bias1, DECAP_TAP[0], bias1 + 0.5, ROW + STRAP[1])
-        self.decaps.append(("bias1", XCDEC1, Box(bias1 + 1.5, DECAP_TAP[0], bias1 + 4.0, DECAP_TAP[1]), "metal2"))
-        s.box("metal2", bias1, DECAP_TAP[0], bias1 + 2.0, DECAP_TAP[0] + 0.5)
+        self.mirror(self.qref1, XRBASE1, self.rch1, XRREF1, -3.5, ("bias1", XCDEC1, 1.5, 2.0))
 
         # CASCODE BASE FEED
         # xrcas sits just below xcdecc, clear of the te bus, with a TopMetal2
@@ -572,30 +549,35 @@ class Core:
         s.box("topmetal1", vdd3 - 7.5, tap.y0, vdd3 + COLUMN, tap.y1)
 
         # STAGE TWO MIRROR
-        q = self.qref3
+        self.mirror(self.qref3, XRBASE3, self.rch3, XRREF3, 2.5, ("bias3", XCDEC3, 7.0, 8.0))
+
+    def mirror(self, q, rbase_size, choke, rref_size, rref_dx, decap):
+        """A mirror reference with its base resistor, choke feed, rppd from vdd and decoupling tap."""
+        s = self.s
+        net, side, decap_dx, strap_dx = decap
         npn_straps(s, q, collector="metal2", base="metal2", emitter="metal4")
         s.box("metal4", q.emitter.x0, PLANE_TOP - 1.0, q.emitter.x1, q.emitter.y1)
         s.via("metal4", Box(q.emitter.x0, PLANE_TOP - 1.0, q.emitter.x1, PLANE_TOP))
-        bias3 = q.box.x1 + 0.3
-        s.box("metal2", q.emitter.x1, ROW + STRAP[0], bias3 + 0.5, ROW + STRAP[1])
-        rbase3 = s.place(Resistor, rppd(XRBASE3), q.x - XRBASE3[0] / 2, ROW - 13.5 - XRBASE3[1] - 0.43)
-        top, bottom = rbase3.pads[1], rbase3.pads[0]
+        bias = q.box.x1 + 0.3
+        s.box("metal2", q.emitter.x1, ROW + STRAP[0], bias + 0.5, ROW + STRAP[1])
+        rbase = s.place(Resistor, rppd(rbase_size), q.x - rbase_size[0] / 2, ROW - 13.5 - rbase_size[1] - 0.43)
+        top, bottom = rbase.pads[1], rbase.pads[0]
         s.box("metal2", top.cx - 0.25, top.y0, top.cx + 0.25, ROW - STRAP[0])
         s.via("metal1", top)
         s.via("metal1", bottom)
-        s.box("metal2", bottom.x0, bottom.y0, bias3 + 0.5, bottom.y1)
-        rch3 = self.rch3.pads[0]
-        s.stack(rch3, "metal1", "metal3")
-        s.box("metal3", min(rch3.x0, bias3), rch3.y0 - 0.2, max(rch3.x1, bias3 + 0.5), rch3.y1 + 0.2)
-        s.via("metal2", Box(bias3, rch3.y0 - 0.2, bias3 + 0.5, rch3.y1 + 0.2))
-        rref3 = s.place(Resistor, rppd(XRREF3), bias3 + 2.5, PAD_ROW)
-        self.vdd_stack(rref3.pads[0])
-        pad = rref3.pads[1]
+        s.box("metal2", bottom.x0, bottom.y0, bias + 0.5, bottom.y1)
+        feed = choke.pads[0]
+        s.stack(feed, "metal1", "metal3")
+        s.box("metal3", min(feed.x0, bias), feed.y0 - 0.2, max(feed.x1, bias + 0.5), feed.y1 + 0.2)
+        s.via("metal2", Box(bias, feed.y0 - 0.2, bias + 0.5, feed.y1 + 0.2))
+        rref = s.place(Resistor, rppd(rref_size), bias + rref_dx, PAD_ROW)
+        self.vdd_stack(rref.pads[0])
+        pad = rref.pads[1]
         s.via("metal1", pad)
-        s.box("metal2", bias3, pad.y0, pad.x1, pad.y1)
-        s.box("metal2", bias3, DECAP_TAP[0], bias3 + 0.5, ROW + STRAP[1])
-        self.decaps.append(("bias3", XCDEC3, Box(bias3 + 7.0, DECAP_TAP[0], bias3 + 9.5, DECAP_TAP[1]), "metal2"))
-        s.box("metal2", bias3, DECAP_TAP[0], bias3 + 8.0, DECAP_TAP[0] + 0.5)
+        s.box("metal2", min(pad.x0, bias), pad.y0, max(pad.x1, bias + 0.5), pad.y1)
+        s.box("metal2", bias, DECAP_TAP[0], bias + 0.5, ROW + STRAP[1])
+        self.decaps.append((net, side, Box(bias + decap_dx, DECAP_TAP[0], bias + decap_dx + 2.5, DECAP_TAP[1]), "metal2"))
+        s.box("metal2", bias, DECAP_TAP[0], bias + strap_dx, DECAP_TAP[0] + 0.5)
 
     def decoupling(self):
         """Decoupling along the bottom edge: each cap under the tap of its net, xcdecv2 in a gap."""
