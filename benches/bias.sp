@@ -22,7 +22,7 @@ xdut rfin outp outn tx te det detref vdd 0 lna
 .control
 * Stage currents are the emitter currents in Le1 and Le3, outside the drawn core.
 save v(supply) i(vsupply) v(xdut.c1) v(xdut.e1) v(xdut.c3) v(xdut.e3)
-+ @l.xdut.xle1.lwind[i] @l.xdut.xle3.lwind[i]
++ @l.xdut.xcoils.xle1.lwind[i] @l.xdut.xcoils.xle3.lwind[i]
 tran 10p 30n
 
 * SETTLED FIGURES
@@ -32,8 +32,8 @@ let pin = -v(supply)*i(vsupply)
 meas tran supply_power avg pin from=25n to=30n
 meas tran q1_vce_v avg vce1 from=25n to=30n
 meas tran q3_vce_v avg vce3 from=25n to=30n
-meas tran stage1_current avg @l.xdut.xle1.lwind[i] from=25n to=30n
-meas tran stage2_current avg @l.xdut.xle3.lwind[i] from=25n to=30n
+meas tran stage1_current avg @l.xdut.xcoils.xle1.lwind[i] from=25n to=30n
+meas tran stage2_current avg @l.xdut.xcoils.xle3.lwind[i] from=25n to=30n
 let power_mw = supply_power*1e3
 let stage1_ma = stage1_current*1e3
 let stage2_ma = stage2_current*1e3

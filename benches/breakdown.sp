@@ -42,10 +42,10 @@ set wr_vecnames
 foreach frequency 57e9 60.5e9 64e9
   alterparam ftone=$frequency
   reset
-  save v(xdut.c3) v(xdut.e3) v(source) @l.xdut.xle3.lwind[i]
+  save v(xdut.c3) v(xdut.e3) v(source) @l.xdut.xcoils.xle3.lwind[i]
   tran 0.4p 4n 0 0.4p
   let vce3 = v(xdut.c3) - v(xdut.e3)
-  let ie3 = @l.xdut.xle3.lwind[i]
+  let ie3 = @l.xdut.xcoils.xle3.lwind[i]
   wrdata breakdown_tone_{$frequency}.txt vce3 ie3 v(source)
 end
 

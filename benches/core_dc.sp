@@ -1,10 +1,12 @@
-* Drawn core supply current at DC, normal mode, with its coils and the balun primary
+* Drawn core supply current at DC, normal mode, with its coils and the balun
 .param vdd=1.5
 .include ../netlist/lna_core.sp
-.include ../netlist/coil.sp
+.include ../netlist/coils.sp
+.include bondwire.sp
 
 * SUPPLY AND TEST ENABLE
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+xvdd supply vdd bondwire
 vte te 0 0
 
 * PORTS
@@ -12,17 +14,11 @@ rsource rfin 0 50
 rtx tx 0 50
 rloadp outp 0 50
 rloadn outn 0 50
-xdut rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn tx te det detref vdd 0 lna_core
+xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn tx te det detref vdd 0 lna_core
 
 * COILS
-* values as in netlist/lna.sp, and at DC each coil is its winding resistance
-xlg g1 b1 0 coil l=182p
-xle1 e1 0 0 coil l=28p
-xlint c1 e2 0 coil l=25.5p
-xlb2 vcas b2 0 coil l=10p
-xld1 vdd c2 0 coil l=49p
-xle3 e3 0 0 coil l=12.5p
-xprimary c3 vdd3 0 coil l=24p
+* at DC each coil is its winding and route resistance
+xcoils g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn vdd 0 coils
 
 .control
 op

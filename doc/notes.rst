@@ -95,7 +95,7 @@ about w0 C X, so the inductor itself is made that much better.
 
 Magic extracts no inductance, so the wiring inside the core between a device
 and its coil terminal is added to that coil's feed (the ``route`` parameter in
-``netlist/lna.sp``). Each route is the partial self-inductance of a 2 to 4 um
+``netlist/coils.sp``). Each route is the partial self-inductance of a 2 to 4 um
 wide TopMetal2 bar of the length that the layout script draws, about 0.35 to
 0.5 pH per um. The Q of 12 is taken over the route too.
 

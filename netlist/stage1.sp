@@ -18,7 +18,7 @@ xq2a c2 b2 e2 vss npn13G2 Nx=9
 xq2b c2 b2 e2 vss npn13G2 Nx=9
 
 * LOAD DAMPING
-* About 430 ohm across Ld1 sets stage one's loaded Q near 2.5, so its peak near
-* 57 GHz tilts the band by a few dB rather than dominating it
+* About 800 ohm across Ld1 lowers stage one's loaded Q, so its peak near 57 GHz
+* tilts the band by a few dB rather than dominating it
 xrd1 vdd c2 vss rppd w=2u l=5.9u
 .ends stage1

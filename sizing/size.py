@@ -312,7 +312,7 @@ def _read(path):
 def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
     if constants is None:
         constants = cmim_constants()
-    lna, core = _read(netlist / "lna.sp"), _read(netlist / "lna_core.sp")
+    coils, core = _read(netlist / "coils.sp"), _read(netlist / "lna_core.sp")
     stage1, stage2 = _read(netlist / "stage1.sp"), _read(netlist / "stage2.sp")
     coil, balun = _read(netlist / "coil.sp"), _read(netlist / "balun.sp")
     detector, bench = _read(netlist / "detector.sp"), _read(benches / "sparams.sp")
@@ -320,9 +320,9 @@ def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
     values = {}
     for key, name in (("lg", "xlg"), ("le1", "xle1"), ("lint", "xlint"), ("lb2", "xlb2"),
                       ("ld1", "xld1"), ("le3", "xle3")):
-        values[key] = instance_parameter(lna, name, "l", "lna.sp")
-    values["lp"] = instance_parameter(lna, "xbalun", "lp", "lna.sp")
-    values["k"] = instance_parameter(lna, "xbalun", "k", "lna.sp")
+        values[key] = instance_parameter(coils, name, "l", "coils.sp")
+    values["lp"] = instance_parameter(coils, "xbalun", "lp", "coils.sp")
+    values["k"] = instance_parameter(coils, "xbalun", "k", "coils.sp")
 
     def cmim(text, name, source):
         return cmim_capacitance(instance_parameter(text, name, "w", source),
@@ -343,7 +343,7 @@ def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
 
     # Each coil has a feed at both ends, and so has the balun primary.
     values["coil_feed"] = 2.0 * instance_parameter(coil, ".subckt", "feed", "coil.sp")
-    values["balun_feed"] = 2.0 * instance_parameter(lna, "xbalun", "feed", "lna.sp")
+    values["balun_feed"] = 2.0 * instance_parameter(coils, "xbalun", "feed", "coils.sp")
     values["pad"] = element_value(bench, "cpad", "sparams.sp")
     values["load"] = element_value(bench, "cloadp", "sparams.sp")
     if element_value(bench, "cloadn", "sparams.sp") != values["load"]:

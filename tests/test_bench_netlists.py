@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import pytest
@@ -28,15 +27,6 @@ def instances(lines):
     return {words[0]: words for words in lines if words[0].lower().startswith("x")}
 
 
-def coil_values(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^(xl\w+|xbalun)\s.*\b(?:l|lp)=(\S+)", line)
-        if match:
-            values[match.group(1)] = match.group(2)
-    return values
-
-
 def test_testoff_reference_core_is_the_core_less_its_test_blocks():
     core = instances(subckt_lines(ROOT / "netlist" / "lna_core.sp", "lna_core"))
     reference = instances(subckt_lines(ROOT / "netlist" / "reference_core.sp", "reference_core"))
@@ -54,22 +44,13 @@ def test_testoff_reference_top_is_the_top_less_its_test_pins():
     assert reference == expected
 
 
-def test_stage_benches_use_the_top_level_itself():
+@pytest.mark.parametrize("bench", ["stage1.sp", "stage2.sp", "core_dc.sp"])
+def test_benches_build_the_top_level_from_the_same_lines(bench):
     top = instances(subckt_lines(ROOT / "netlist" / "lna.sp", "lna"))
-    assembled = instances(subckt_lines(ROOT / "benches" / "assembled.sp", "assembled"))
-    assert assembled == top
-
-
-@pytest.mark.parametrize("bench", ["stage1.sp", "stage2.sp"])
-def test_stage_benches_load_the_assembled_amplifier(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    assert ".include assembled.sp" in text
-    assert re.search(r"^xdut\s.*\bassembled$", text, re.MULTILINE)
-
-
-def test_coil_values_are_read():
-    values = coil_values(ROOT / "netlist" / "lna.sp")
-    assert set(values) == {"xlg", "xle1", "xlint", "xlb2", "xld1", "xle3", "xbalun"}
+    lines = [line.split() for line in (ROOT / "benches" / bench).read_text().splitlines()]
+    deck = {words[0]: words for words in lines if words and words[0] in ("xcore", "xcoils")}
+    expected = {name: ["0" if w == "vss" else w for w in words] for name, words in top.items()}
+    assert deck == expected
 
 
 def test_missing_subcircuit_raises():

@@ -282,7 +282,7 @@ def test_spice_number_refuses_garbage(text):
 
 
 def test_instance_parameters_follow_continuations_and_skip_comments():
-    lna = (CASES / "netlist" / "lna.sp").read_text()
+    lna = (CASES / "netlist" / "coils.sp").read_text()
     assert size.instance_parameter(lna, "xle1", "l") == approx(40e-12)
     assert size.instance_parameters(lna, "xbalun") == approx(
         {"lp": 70e-12, "k": 0.8, "khalf": 0.6, "feed": 2e-12})
@@ -498,12 +498,12 @@ def test_netlist_values_from_case():
 
 
 @pytest.mark.parametrize("path, old, new", [
-    ("netlist/lna.sp", "xlint c1 e2 vss coil l=10p", "xlint c1 e2 vss coil"),
-    ("netlist/lna.sp", "l=50p", "l=5O"),
+    ("netlist/coils.sp", "xlint c1 e2 vss coil l=10p", "xlint c1 e2 vss coil"),
+    ("netlist/coils.sp", "l=50p", "l=5O"),
     ("netlist/stage1.sp", "xq2b c2 b2 e2 vss npn13G2 Nx=7", ""),
     ("netlist/stage2.sp", "w=12u", "w={wcc}"),
     ("netlist/coil.sp", "feed=5p", "feed=5q"),
-    ("netlist/lna.sp", "feed=2p", ""),
+    ("netlist/coils.sp", "feed=2p", ""),
     ("netlist/stage2.sp", "xct c3 vdd3 cap_cmim w=6u l=6u", ""),
     ("netlist/detector.sp", "xcdn outn bn cap_cmim w=3u", "xcdn outn bn cap_cmim w=4u"),
     ("benches/sparams.sp", "cloadn outn 0 15f", "cloadn outn 0 20f"),

@@ -1,6 +1,5 @@
-* Top level with the coil and balun values moved from the real netlist
-.subckt lna rfin outp outn tx te det vdd vss
-xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 outp outn tx te det vdd vss lna_core
+* Coils and balun with their values moved from the real netlist
+.subckt coils g1 b1 e1 c1 e2 b2 vcas c2 e3 c3 vdd3 outp outn vdd vss
 xlg g1 b1 vss coil l=200p
 xle1 e1 vss vss coil
 + l=40p
@@ -9,4 +8,4 @@ xlb2 vcas b2 vss coil l=20p
 xld1 vdd c2 vss coil l=50p
 xle3 e3 vss vss coil l=8p
 XBALUN c3 vdd3 outp outn vss vss balun lp=70p k=0.8 khalf=0.6 feed=2p
-.ends lna
+.ends coils

@@ -105,7 +105,7 @@ The two tables in `data/` are generated files, committed with the benches that w
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `lna` |
+| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `coils`, `lna` |
 | `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells |
 | `benches/` | ngspice decks and the scripts that read them |
 | `measure/` | S-parameters, noise figure, Fourier gain, the test-mode estimate and the device measures |
