@@ -181,7 +181,7 @@ under the coil terminals, with the mirror references beside the devices they
 set. The cascode decoupling sits under the Q2 pair, 10 um of route from the
 ``vcas`` terminal. The detector pair and its replica form an ABBA column on
 the axis between ``outp`` and ``outn``. ``signoff run signoff/lna_core.toml``
-passes DRC, LVS and extraction, and the core's DC current is 12.3 mA at tt
+passes DRC, LVS and extraction, and the core's DC current is 12.2 mA at tt
 (row ``supply_current``).
 
 The collector and emitter straps were sized against the DC current-density
