@@ -8,7 +8,7 @@ RUNS := build/signoff
 # numpy would start a thread for every core on import
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test typical plots sizing layout detector stages drift breakdown crossings detector-k coupler-table cputime clean
+.PHONY: setup test model typical plots touchstone sizing layout detector stages drift breakdown compression crossings detector-k coupler-table cputime clean
 
 # SET-UP
 setup: .venv/done
@@ -17,8 +17,17 @@ setup: .venv/done
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# VERILOG-A MODEL
+# The model bench compiles its own copy in every run; this build shows that the
+# source compiles before any bench starts.
+model: build/model/lna.osdi
+build/model/lna.osdi: model/lna.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH, so model/lna.va can't be compiled" >&2; exit 1; }
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
+
 # TESTS AND SIGN-OFF
-test: setup layout
+test: setup layout model
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
@@ -28,8 +37,15 @@ typical: setup
 	cat $(RUNS)/typical/spec/table.md
 	$(MAKE) plots
 
-plots: setup
-	$(PYTHON) tools/plots.py $(RUNS)/typical/spec doc/plots
+# DATASHEET PLOTS AT FOUR CORNERS
+plots: setup layout
+	$(SIGNOFF) sim signoff/lna.toml sparams noise loopback --corner $(CORNERS) --samples 0 -j 4 --out $(RUNS)/plots
+	$(PYTHON) tools/plots.py $(RUNS)/plots/spec doc/plots
+
+# TOUCHSTONE FILE AT TT
+touchstone: setup layout
+	$(SIGNOFF) sim signoff/lna.toml sparams --corner tt --samples 0 --out $(RUNS)/touchstone
+	$(PYTHON) tools/touchstone.py $(RUNS)/touchstone/spec/sparams/tt build/touchstone/lna_tt.s3p
 
 # DEVICE TABLES AND FIRST-CUT SIZES
 sizing: setup
@@ -56,6 +72,11 @@ drift: setup layout
 # Q3 SWING UNDER A -25 DBM TONE, FAST_COLD
 breakdown: setup
 	$(SIGNOFF) sim signoff/lna.toml breakdown --corner fast_cold --samples 0
+
+# GAIN COMPRESSION ON THE TRANSISTORS, TT
+# A check of the model's input compression point, which the model bench gives at every corner.
+compression: setup layout
+	$(SIGNOFF) sim signoff/lna.toml compression --corner tt --samples 0
 
 # CROSSINGS OF THE SPECIFIED RANGES, OUTSIDE CI
 # slow and cold is the locked slow_cold corner; fast and hot at low supply is fast_cold moved

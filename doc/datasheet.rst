@@ -1,0 +1,777 @@
+57 to 64 GHz LNA datasheet
+==========================
+
+Design
+------
+
+The IP is a two-stage npn13G2 low-noise amplifier for 57 to 64 GHz on IHP
+SG13G2. It takes a single-ended input from a 50 ohm source at ``rfin`` and
+drives a 100 ohm differential load at ``outp`` and ``outn`` through a 1:2
+centre-tapped balun.
+
+* Stage one is a cascode (Q1, Nx = 8, under two Nx = 9 devices) with inductive
+  emitter degeneration, an interstage coil and a coil on the cascode base. Its
+  load, Ld1 damped by the rppd ``Rd1``, resonates near the low band edge.
+* Stage two is a capacitively coupled, degenerated common-emitter (two Nx = 4
+  devices). The balun primary, resonated by the cap_cmim ``Ct``, peaks near the
+  high band edge.
+* The two tanks are stagger tuned, so the product of the two responses stays
+  flat across the band.
+* Bias comes from HBT mirrors fed from ``vdd`` through rppd. Q3's collector
+  supply ``vdd3`` is dropped from ``vdd`` by an rppd, which keeps Q3 below
+  BVCEO.
+
+The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the
+winding and its feeds. They sit outside the drawn core ``lna_core``, which holds
+every kit device.
+
+A loopback test mode lets a production tester check the gain at DC. With
+``te`` at ``vdd`` an sg13_lv NMOS switch (``Msw``) and a cap_cmim coupler
+(``Ccpl``) inject a tone from the transmit path into ``rfin``, a second NMOS
+(``Mterm``) terminates ``rfin`` in about 50 ohm, and ``te`` powers a square-law
+HBT detector on the outputs and its replica. The tester reads ``te``, ``det``
+and ``detref`` with the tone off and on, and works out the gain from them.
+
+Block diagram
+~~~~~~~~~~~~~
+
+::
+
+            te (0 V or vdd) gates Msw and Mterm and supplies the detector
+
+   tx ── Msw ── Ccpl ──┐
+                       │
+   rfin (30 fF pad) ───┼── Mterm ── vss
+                       │
+                       └── Cin ── Lg ── Q1 ── Lint ── Q2 ── Cc ── Q3 ── balun 1:2 ──┬── outp
+                                        │              │  │         │   ct at vss    └── outn
+                                       Le1           Lb2  Ld1||Rd1  Le3  primary||Ct
+                                       vss           vcas vdd       vss  to vdd3
+
+   outp, outn ── Cd ── detector pair Qdp, Qdn, load from te ──── det
+                       replica pair Qrp, Qrn, load from te ───── detref
+
+   vdd ── rppd ── vdd3            vdd ── rppd ── HBT mirrors ── Q1, Q3 bases and vcas
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Kind
+     - Function
+   * - ``rfin``
+     - RF input
+     - 50 ohm source, with a 30 fF pad. AC coupled into the match by ``Cin``
+       (about 210 fF). There is no DC path on chip in normal mode. In test
+       mode ``Mterm`` terminates it in about 50 ohm and gives it a DC path.
+       Left open at the production tester.
+   * - ``outp``, ``outn``
+     - RF output
+     - 100 ohm differential, 20 fF a side. The balun centre tap is tied to
+       ``vss``, so both pins sit at 0 V DC in both modes and a DC path to
+       ground on them does no harm. The load must be present in test mode.
+   * - ``tx``
+     - RF input, test
+     - Loopback tone from a 50 ohm source at -10 dBm. Isolated by ``Msw``
+       while ``te`` is low.
+   * - ``te``
+     - Digital input
+     - Test enable, 0 V or ``vdd``. Turns on ``Msw`` and ``Mterm`` and
+       supplies the detector, its replica and their 12 kohm loads.
+   * - ``det``
+     - DC output
+     - Detector pair collectors, loaded from ``te``. For a high-impedance
+       voltmeter.
+   * - ``detref``
+     - DC output
+     - Replica pair collectors, loaded from ``te``. For a high-impedance
+       voltmeter.
+   * - ``vdd``
+     - Supply
+     - 1.425 to 1.575 V.
+   * - ``vss``
+     - Ground
+     -
+
+Absolute maximum ratings
+------------------------
+
+The IP has only been simulated inside the operating conditions below and at
+the one large input level given here. We give no rating beyond what was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 54
+
+   * - Quantity
+     - Rating
+     - Basis
+   * - Supply ``vdd``
+     - 1.575 V
+     - Highest supply simulated (fast_cold). The IP is not characterised
+       above it.
+   * - ``te``
+     - 0 V to ``vdd``, never above 1.65 V
+     - ``te`` drives the gates of the sg13_lv NMOS devices ``Msw`` and
+       ``Mterm``. The SG13G2 Process Specification (section 2.1, NMOS)
+       qualifies the thin-oxide NMOS at VGS up to 1.65 V at 125 C. Every
+       bench drives ``te`` to ``vdd``.
+   * - Q3 collector-emitter voltage, DC
+     - 1.4 V
+     - BVCEO of npn13G2, 1.4 V minimum and 1.6 V target, from the SG13G2
+       Process Specification (section 3.1, npn13g2). Project row
+       ``q3_breakdown`` holds it at every corner.
+   * - npn13G2 bias, DC
+     - VCE 0.4 to 2.0 V, VBE 0.65 to 0.96 V
+     - Valid forward range of the kit's npn13G2 model. Q1's VCE is held to at
+       least 0.4 V by the locked row ``cascode_headroom``.
+   * - Input power at ``rfin``
+     - -25 dBm
+     - The only large level simulated (``make breakdown`` at fast_cold,
+       extracted core, as recorded in the design notes, section Q3 below
+       BVCEO).
+   * - Tone at ``tx``
+     - -10 dBm from 50 ohm
+     - The level of the loopback bench. No higher level was simulated.
+
+Under a -25 dBm tone at fast_cold, Q3's VCE peaks at 1.425 V, from 1.208 V at
+rest. This is 25 mV above the BVCEO minimum, for part of each cycle. BVCEO is
+specified with the base open. Q3's base is driven from a low impedance, so
+the design takes as its limit under a tone the voltage at which the base
+current of the Q3 pair reverses. That voltage is 1.744 V at the
+quiescent emitter current, which leaves 0.32 V. Input power above -25 dBm has
+not been simulated.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply ``vdd``
+     - 1.425 to 1.575 V
+   * - Die temperature
+     - -20 to 85 C
+   * - Source at ``rfin``
+     - 50 ohm, with the 30 fF pad
+   * - Load at ``outp`` and ``outn``
+     - 50 ohm a side to ground, which is 100 ohm differential with the common
+       mode in 25 ohm, and 20 fF a side
+   * - ``te``
+     - 0 V in normal mode, ``vdd`` in test mode
+
+The IP is signed off at the four corners of the lock file. Process is given as
+MOS, resistor, capacitor and HBT model corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - MOS
+     - Res, cap, HBT
+     - ``vdd`` (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typ
+     - 1.5
+     - 27
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.425
+     - 85
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.425
+     - -20
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.575
+     - -20
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from one run of the locked benches at the
+four corners, without mismatch, which we call the datasheet run::
+
+   signoff sim signoff/lna.toml bias sparams noise tone loopback testoff stage1 stage2 \
+       --corner tt,slow_hot,slow_cold,fast_cold --samples 0 --out build/signoff/datasheet
+
+In that run, as in ``signoff run signoff/lna.toml``, the cores ``lna_core`` and
+``reference_core`` are simulated as Magic extracted them (capacitance only),
+and the wiring inductance inside the core, which extraction leaves out, is
+added to the coil feeds. The coils and the balun are schematic models by
+design. This is why signoff labels every row "met on the schematic" and gives
+"schematic" as the netlist in its values table, although the cells of each run
+folder open with "lna_core, extracted by Magic". Every figure below is
+therefore from the extracted core with schematic coils and balun. None is from
+the model.
+
+Min and max are taken over the four corners, with the corner in brackets, and
+typical is tt. The limits are the specification's unless marked as a project
+row.
+
+The fixed-seed mismatch rows are not part of the datasheet run. They are given
+from ``signoff run signoff/lna.toml`` in the README, section Results.
+
+Normal mode
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 10 16 10
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Transducer gain, lowest from 57 to 64 GHz
+     - at least 10
+     - 12.93 (slow_hot)
+     - 17.70
+     - 20.19 (fast_cold)
+     - dB
+   * - Gain ripple, highest less lowest from 57 to 64 GHz
+     - at most 3
+     - 1.07 (tt)
+     - 1.07
+     - 2.24 (slow_hot)
+     - dB
+   * - Noise figure, highest from 57 to 64 GHz
+     - at most 6.5
+     - 2.90 (fast_cold)
+     - 3.96
+     - 5.55 (slow_hot)
+     - dB
+   * - Noise figure, lowest from 57 to 64 GHz
+     -
+     - 2.71 (fast_cold)
+     - 3.69
+     - 5.11 (slow_hot)
+     - dB
+   * - S11, highest from 57 to 64 GHz
+     - at most -7
+     - -15.22 (tt)
+     - -15.22
+     - -9.70 (fast_cold)
+     - dB
+   * - Rollett K, lowest from 1 to 100 GHz
+     - above 1
+     - 3.61 (fast_cold)
+     - 6.24
+     - 10.75 (slow_hot)
+     -
+   * - \|Delta\|, highest from 1 to 100 GHz
+     - below 1
+     - 0.906 (slow_hot)
+     - 0.909
+     - 0.911 (fast_cold)
+     -
+   * - Gain of a -35 dBm, 60.5 GHz tone in transient, from a supply ramp
+     - at least 10
+     - 14.36 (slow_hot)
+     - 18.65
+     - 21.35 (fast_cold)
+     - dB
+   * - Ringing left in the quiet interval after the ramp (project row)
+     - at most 1
+     - 0.009 (fast_cold)
+     - 0.034
+     - 0.180 (slow_cold)
+     - mV
+
+Notes on the table:
+
+* The highest noise figure falls at 64 GHz at every corner.
+* K and \|Delta\| are those of the mixed-mode two-port with the common mode
+  terminated in 25 ohm.
+* The ringing row reads the peak-to-peak swing at ``c1``, ``e2`` and the
+  output, in normal and test mode, so that a sustained oscillation fails it
+  even when the gain rows pass.
+
+Bias and supply
+~~~~~~~~~~~~~~~
+
+From the ``bias`` bench of the datasheet run, with ``te`` low, after start-up
+from a supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 10 16 10
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply power
+     - at most 20, at tt
+     - 13.13 (slow_cold)
+     - 18.40
+     - 23.40 (fast_cold)
+     - mW
+   * - Stage one current (in Le1)
+     -
+     - 3.72 (slow_cold)
+     - 4.95
+     - 5.86 (fast_cold)
+     - mA
+   * - Stage two current (in Le3)
+     -
+     - 4.39 (slow_cold)
+     - 5.86
+     - 7.24 (fast_cold)
+     - mA
+   * - Q1 collector-emitter voltage
+     - at least 0.4
+     - 0.551 (slow_cold)
+     - 0.664
+     - 0.700 (fast_cold)
+     - V
+   * - Q3 collector-emitter voltage (project row)
+     - at most 1.4
+     - 1.138 (slow_hot)
+     - 1.173
+     - 1.204 (fast_cold)
+     - V
+
+The power row of the specification holds at typical only. At fast_cold, with
+1.575 V, the IP takes 23.40 mW.
+
+Stagger tuning
+~~~~~~~~~~~~~~
+
+The stage benches inject a current at ``c2`` or ``c3`` of the whole amplifier
+and read the peak of the impedance there. The two project rows hold at tt
+only, and the other corners are given to show how far the corners move both
+tanks together. From the ``stage1`` and ``stage2`` benches of the datasheet
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 16 13 13 13 13
+
+   * - Resonance (GHz)
+     - Limit, at tt
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Stage one load, at ``c2`` (project row)
+     - 55 to 59
+     - 58.5
+     - 56.25
+     - 56.75
+     - 61.5
+   * - Balun primary, at ``c3`` (project row)
+     - 63 to 68
+     - 64.5
+     - 61.5
+     - 61.75
+     - 67.75
+
+At tt the stage gains tilt in opposite directions across the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Stage gain at tt (dB)
+     - 57 GHz
+     - 60.5 GHz
+     - 64 GHz
+   * - Stage one, ``c2`` over the source EMF
+     - 6.64
+     - 6.22
+     - 5.19
+   * - Stage two, differential output over ``c2``
+     - 8.89
+     - 9.40
+     - 9.50
+
+Test mode
+~~~~~~~~~
+
+From the ``loopback``, ``testoff`` and ``sparams`` benches of the datasheet
+run. The test-mode gain error is the estimate of the tester procedure below
+less the normal-mode AC gain, worst magnitude of 57, 60.5 and 64 GHz,
+untrimmed, with the tables of ``data/`` used unchanged at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 10 16 10
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Test-mode gain error
+     - at most 2
+     - 0.10 (slow_hot)
+     - 0.49
+     - 0.88 (fast_cold)
+     - dB
+   * - Gain shift by the disabled test blocks, largest from 57 to 64 GHz
+     - at most 0.3
+     - 0.047 (slow_hot)
+     - 0.094
+     - 0.150 (fast_cold)
+     - dB
+   * - ``te`` less ``det``, tone off
+     -
+     - 239.9 (slow_cold)
+     - 289.9
+     - 301.7 (fast_cold)
+     - mV
+   * - Gain with ``te`` high and 50 ohm at every port, lowest from 57 to 64 GHz
+     -
+     - 9.13 (slow_hot)
+     - 13.72
+     - 17.30 (fast_cold)
+     - dB
+   * - S11 with ``te`` high, highest from 57 to 64 GHz
+     -
+     - -10.46 (slow_hot)
+     - -7.61
+     - -6.17 (fast_cold)
+     - dB
+   * - Rollett K with ``te`` high, lowest from 1 to 100 GHz
+     -
+     - 10.30 (fast_cold)
+     - 15.05
+     - 22.60 (slow_hot)
+     -
+   * - \|Delta\| with ``te`` high, highest from 1 to 100 GHz
+     -
+     - 0.455 (fast_cold)
+     - 0.461
+     - 0.474 (slow_cold)
+     -
+
+The gain shift compares the amplifier, with ``te`` low, against the extracted
+``reference_core``, which is the same core drawn without the loopback, the
+detector and their routing. With ``te`` high ``Mterm`` shunts ``rfin``, so the
+last four rows are not figures of the amplifier in use. They show that it
+stays unconditionally stable in test mode.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` from the ``sparams``, ``noise`` and
+``loopback`` benches at the four corners, on the extracted core. Where an axis
+reaches beyond the band, 57 to 64 GHz is shaded. Dashed lines are the
+specification's limits, and K is that of the normal mode.
+
+.. image:: plots/gain.png
+   :alt: transducer gain against frequency at the four corners
+
+.. image:: plots/nf.png
+   :alt: noise figure from 57 to 64 GHz at the four corners
+
+.. image:: plots/s11.png
+   :alt: S11 against frequency at the four corners
+
+.. image:: plots/k.png
+   :alt: Rollett K from 1 to 100 GHz at the four corners
+
+.. image:: plots/testmode_error.png
+   :alt: test-mode estimate less AC gain at 57, 60.5 and 64 GHz at the four corners
+
+The drawn core ``lna_core`` is 235 um by 107 um. Q1, the Q2 pair and the Q3
+pair sit in one row under the coil terminals, and the detector pair and its
+replica form an ABBA column between ``outp`` and ``outn``.
+
+.. image:: plots/layout.png
+   :alt: layout of lna_core
+
+Tester procedure
+----------------
+
+The tester estimates the gain at 57, 60.5 and 64 GHz from DC readings. At
+each frequency it reads ``te``, ``det`` and ``detref`` with the tone off and
+with it on. The detector current against its replica rises with the output
+tone, and the ratio of the two states gives the tone amplitude on each output.
+
+Test conditions
+~~~~~~~~~~~~~~~
+
+* ``vdd`` within 1.425 to 1.575 V, and ``te`` driven to ``vdd``.
+* The output load present, 50 ohm a side to ground (100 ohm differential),
+  with as little fixture capacitance as possible. The estimate assumes this
+  load, and 20 percent off moves it by about 1 dB (see Drift between
+  readings).
+* ``rfin`` left open. The coupler table was taken by the loopback bench with
+  ``rfin`` open (a 1 Tohm source), where ``Mterm`` alone terminates the input.
+  A tester termination at ``rfin`` would sit in parallel with ``Mterm`` and
+  change the coupler ratio, and that case has not been simulated.
+* The tone on ``tx`` from a 50 ohm source at -10 dBm available, at 57, 60.5
+  and 64 GHz. The source stays connected with its output off for the tone-off
+  reading.
+* The die temperature known, because VT is taken at it.
+* ``te``, ``det`` and ``detref`` read together, with a high-impedance DC
+  voltmeter, against the same ground.
+
+Sequence
+~~~~~~~~
+
+For each of 57, 60.5 and 64 GHz:
+
+1. Power the IP, set ``te`` to ``vdd`` and leave the tone off until the
+   operating point has settled.
+2. Read ``te``, ``det`` and ``detref`` (tone-off state).
+3. Turn the tone on at the test frequency and wait at least 10 ns.
+4. Read ``te``, ``det`` and ``detref`` (tone-on state), then read them again
+   at least 2 ns later.
+5. Compute the amplitude estimate from each tone-on reading. If the two
+   differ by more than 0.05 dB, the detector has not settled, so wait and
+   repeat from step 4.
+6. Turn the tone off.
+
+The wait comes from the detector. ``det`` settles with a time constant of
+about 0.9 ns, and the detector pair's own heating under the tone adds a tail
+of a few ns. The loopback bench holds the tone for 10 ns, reads each pin as
+its mean over whole tone periods in the last 1 ns, and fails if that reading
+differs from one taken 2 ns earlier by more than 0.05 dB. In the datasheet run
+the change was 0.005 to 0.009 dB. A DC voltmeter integrates for much longer
+than 10 ns, so the wait is not a burden. The second tone-on reading guards
+against thermal tails longer than the bench covers.
+
+Computing the estimate
+~~~~~~~~~~~~~~~~~~~~~~
+
+In each state the detector current against its replica is taken from the
+drops across their equal loads:
+
+.. math::
+
+   m = \frac{V_{te} - V_{det}}{V_{te} - V_{detref}}, \qquad
+   r = \frac{m_{on}}{m_{off}}
+
+The tone amplitude on each output, the output power and the gain follow, with
+the powers in dBm for the last step:
+
+.. math::
+
+   a = \frac{V_T \, I_0^{-1}(r)}{k}, \qquad
+   P_{out} = \frac{(2a)^2}{200\,\Omega}, \qquad
+   P_{in} = -10\ \mathrm{dBm} + C, \qquad
+   G = P_{out} - P_{in}
+
+where
+
+* I0 is the modified Bessel function of the first kind and order zero, and
+  its inverse is the root x of I0(x) = r with x of at least 0,
+* VT = kB T / q, with kB the Boltzmann constant and T the die temperature in
+  kelvin (25.865 mV at 27 C),
+* k is the detector constant and C the coupler ratio at the test frequency,
+  from the table below.
+
+The coupler ratio compares the output tone with the tone on ``tx`` (``rfin``
+open, ``te`` high) against the output with a 50 ohm source of the same EMF at
+``rfin`` in normal mode. The input power is therefore that of a 50 ohm source
+at ``rfin`` that would give the same output in normal mode, and the estimate
+is of the normal-mode gain.
+
+Both tables are generated files, taken on the extracted core at tt, and used
+unchanged at every corner and every die. The detector constant k is in
+``data/detector_k.csv``, generated by ``make detector-k`` from the detector
+bench with a 40 mV tone forced onto each output. The coupler ratio is in
+``data/coupler_table.csv``, generated by ``make coupler-table`` from the
+loopback bench with ``rfin`` open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Frequency (GHz)
+     - k
+     - Coupler ratio C (dB)
+     - Input power (dBm)
+   * - 57
+     - 0.42846
+     - -24.182
+     - -34.18
+   * - 60.5
+     - 0.43253
+     - -23.873
+     - -33.87
+   * - 64
+     - 0.43686
+     - -23.604
+     - -33.60
+
+A worked case from the datasheet run, tt at 60.5 GHz:
+
+* tone off, ``te`` at 1.49997 V, both drops 289.884 mV, so m is 1,
+* tone on, ``te`` less ``det`` 318.376 mV and ``te`` less ``detref``
+  289.805 mV, so r is 1.09859,
+* the inverse of I0 is 0.6205, and with VT of 25.865 mV and k of 0.43253 the
+  amplitude is 37.10 mV a side,
+* the output power is -15.60 dBm and the input power -33.87 dBm, so the
+  estimate is 18.27 dB, against an AC gain of 18.64 dB.
+
+Two sensitivities follow from the formula and were not simulated. VT enters
+the amplitude directly, so an error of dT in the die temperature moves the
+estimate by 20 log10(1 + dT/T), about 0.28 dB for 10 K near 300 K. For a small
+tone the output power follows the tone's step in ``te`` less ``det``. The
+smallest step in the datasheet run is 6.0 mV (slow_hot, 64 GHz), where a
+reading error of 0.1 mV in it moves the estimate by about 0.07 dB.
+
+Expected readings
+~~~~~~~~~~~~~~~~~
+
+The readings of the datasheet run, which a good die should resemble. The
+tone-off drops of the pair and the replica are equal to 1 uV, and with the
+tone on the replica drop falls by only 0.04 to 0.10 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 28 28
+
+   * - Corner
+     - ``te`` (V)
+     - ``te`` less ``det``, tone off (mV)
+     - ``te`` less ``det``, tone on at 57, 60.5, 64 GHz (mV)
+     - ``te`` less ``detref``, tone on at 57, 60.5, 64 GHz (mV)
+   * - tt
+     - 1.49997
+     - 289.884
+     - 316.081, 318.376, 313.995
+     - 289.811, 289.805, 289.817
+   * - slow_hot
+     - 1.42497
+     - 280.823
+     - 289.525, 288.647, 286.814
+     - 280.765, 280.770, 280.782
+   * - slow_cold
+     - 1.42498
+     - 239.913
+     - 265.618, 263.422, 258.041
+     - 239.818, 239.826, 239.846
+   * - fast_cold
+     - 1.57496
+     - 301.720
+     - 354.434, 374.990, 376.519
+     - 301.668, 301.647, 301.646
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Ratio r at 57, 60.5, 64 GHz
+     - Estimate at 57, 60.5, 64 GHz (dB)
+     - Estimate less AC gain (dB)
+   * - tt
+     - 1.0906, 1.0986, 1.0834
+     - 18.31, 18.27, 17.21
+     - -0.23, -0.37, -0.49
+   * - slow_hot
+     - 1.0312, 1.0281, 1.0215
+     - 15.27, 14.42, 12.91
+     - +0.10, +0.05, -0.02
+   * - slow_cold
+     - 1.1076, 1.0984, 1.0759
+     - 17.55, 16.78, 15.32
+     - +0.05, -0.11, -0.27
+   * - fast_cold
+     - 1.1749, 1.2431, 1.2482
+     - 19.60, 20.57, 20.30
+     - -0.59, -0.73, -0.88
+
+The coupler itself moves with the corner by -0.27 to +0.49 dB against its tt
+table, and this is part of the error above.
+
+Pass window
+~~~~~~~~~~~
+
+A die passes when the estimate reads at least 8.0 dB at each of 57, 60.5 and
+64 GHz.
+
+The window is derived from two rows of the specification:
+
+* the gain is at least 10 dB from 57 to 64 GHz,
+* the test-mode estimate is within 2 dB of the AC gain, untrimmed.
+
+We take the full 2 dB of the second row as the error allowance, because it is
+the bound that sign-off holds at every corner and over mismatch. A die whose
+gain meets 10 dB then reads at least 10 - 2 = 8 dB, so the window rejects no
+such die. The simulated errors sit inside the allowance with room to spare:
+
+* 0.10 to 0.88 dB over the four corners (datasheet run, table above),
+* 0.24 to 0.69 dB over 8 mismatch samples at tt (``signoff run
+  signoff/lna.toml``, from the README, section Results),
+* 1.47 dB at worst at the crossings, with ss HBT and bcs passives (``make
+  crossings``, from the design notes, section Crossings),
+* 0.25 dB at worst with ``te`` read 10 mV apart at slow_hot (``make drift``,
+  below).
+
+The window is a screen and not a measurement of the gain row. With the full
+allowance, a die reading 8 dB could have a gain as low as 6 dB. A window based
+on the simulated worst corner error instead would be 10 - 0.88 = 9.1 dB, but
+it would rest on figures that sign-off does not hold. The lowest estimate in
+the datasheet run is 12.91 dB (slow_hot, 64 GHz), so a die reading between
+8 dB and about 13 dB passes but lies outside every simulated corner, and is
+worth noting.
+
+Drift between readings
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ratio is taken against the replica in each state, so a drift of ``te`` or
+of the die temperature between the tone-off and tone-on readings moves the
+pair and the replica together. ``make drift`` runs the loopback readings at
+slow_hot on the extracted core with one condition moved between them (from
+the design notes, section Test mode). Each figure is the error of the
+estimate, worst of 57, 60.5 and 64 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Case
+     - Error (dB)
+   * - Nominal
+     - 0.10
+   * - Die 10 K hotter at the tone-on reading, VT at that temperature
+     - 0.10
+   * - ``te`` 10 mV higher at the tone-on reading
+     - 0.10
+   * - Detector pair 0.1 K warmer than the replica
+     - 0.10
+   * - ``te`` read 10 mV away from ``det`` and ``detref``
+     - 0.25
+   * - Output load 20 percent high
+     - 1.03
+   * - Output load 20 percent low
+     - 1.13
+
+The procedure therefore tolerates:
+
+* a change of 10 K in die temperature between the two readings, provided VT
+  is taken at the temperature of the tone-on reading,
+* a change of 10 mV in ``te`` between the two readings,
+* a steady 0.1 K between the detector pair and its replica,
+* ``te`` read 10 mV away from ``det`` and ``detref``, at a cost of 0.15 dB.
+
+The output load is the condition that matters. 20 percent off costs about
+1 dB at slow_hot, and the load cases were not run at fast_cold, where the
+nominal error is already 0.88 dB. A temperature gradient that changes between
+the two readings, against which the detector devices are drawn as a
+cross-coupled quad, is not imposed by any bench.

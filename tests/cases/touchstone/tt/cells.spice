@@ -1,0 +1,2 @@
+* The cells of bench sparams
+* lna_core, extracted by Magic
