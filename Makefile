@@ -64,10 +64,10 @@ detector: setup
 stages: setup
 	$(SIGNOFF) sim signoff/lna.toml stage1 stage2 --corner $(CORNERS) --samples 0
 
-# TEST-MODE DRIFT BETWEEN READINGS, SLOW_HOT
+# TEST-MODE DRIFT BETWEEN READINGS, SLOW_HOT AND FAST_COLD
 # The warm-pair case alters the detector devices by their names in the extracted core.
 drift: setup layout
-	$(SIGNOFF) sim signoff/lna.toml drift --corner slow_hot --samples 0
+	$(SIGNOFF) sim signoff/lna.toml drift --corner slow_hot,fast_cold --samples 0
 
 # Q3 SWING UNDER A -25 DBM TONE, FAST_COLD
 breakdown: setup
@@ -101,7 +101,7 @@ coupler-table: setup
 	$(PYTHON) benches/loopback.py --table $(RUNS)/lna.sim.loopback/spec/loopback/tt data/coupler_table.csv
 
 cputime: setup
-	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2 breakdown
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2 breakdown model compression
 
 clean:
 	rm -rf build

@@ -513,10 +513,10 @@ Test conditions
 ~~~~~~~~~~~~~~~
 
 * ``vdd`` within 1.425 to 1.575 V, and ``te`` driven to ``vdd``.
-* The output load present, 50 ohm a side to ground (100 ohm differential),
-  with as little fixture capacitance as possible. The estimate assumes this
-  load, and 20 percent off moves it by about 1 dB (see Drift between
-  readings).
+* The output load present, 50 ohm a side to ground (100 ohm differential)
+  within 10 percent, with as little fixture capacitance as possible. The
+  estimate assumes this load, and 20 percent low moves it by up to 1.57 dB
+  (see Drift between readings).
 * ``rfin`` left open. The coupler table was taken by the loopback bench with
   ``rfin`` open (a 1 Tohm source), where ``Mterm`` alone terminates the input.
   A tester termination at ``rfin`` would sit in parallel with ``Mterm`` and
@@ -720,8 +720,9 @@ such die. The simulated errors sit inside the allowance with room to spare:
   signoff/lna.toml``, from the README, section Results),
 * 1.47 dB at worst at the crossings, with ss HBT and bcs passives (``make
   crossings``, from the design notes, section Crossings),
-* 0.25 dB at worst with ``te`` read 10 mV apart at slow_hot (``make drift``,
-  below).
+* 0.25 dB at worst with ``te`` read 10 mV apart at slow_hot, and 0.89 dB at
+  worst for any drift case at fast_cold (``make drift``, below), with the load
+  at its nominal value.
 
 The window is a screen and not a measurement of the gain row. With the full
 allowance, a die reading 8 dB could have a gain as low as 6 dB. A window based
@@ -737,30 +738,38 @@ Drift between readings
 The ratio is taken against the replica in each state, so a drift of ``te`` or
 of the die temperature between the tone-off and tone-on readings moves the
 pair and the replica together. ``make drift`` runs the loopback readings at
-slow_hot on the extracted core with one condition moved between them (from
-the design notes, section Test mode). Each figure is the error of the
+slow_hot and fast_cold on the extracted core with one condition moved between
+them (design notes, section Test mode). Each figure is the error of the
 estimate, worst of 57, 60.5 and 64 GHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 70 30
+   :widths: 60 20 20
 
    * - Case
-     - Error (dB)
+     - slow_hot (dB)
+     - fast_cold (dB)
    * - Nominal
      - 0.10
+     - 0.88
    * - Die 10 K hotter at the tone-on reading, VT at that temperature
      - 0.10
+     - 0.86
    * - ``te`` 10 mV higher at the tone-on reading
      - 0.10
+     - 0.89
    * - Detector pair 0.1 K warmer than the replica
      - 0.10
+     - 0.88
    * - ``te`` read 10 mV away from ``det`` and ``detref``
      - 0.25
+     - 0.75
    * - Output load 20 percent high
      - 1.03
+     - 0.64
    * - Output load 20 percent low
      - 1.13
+     - 2.16
 
 The procedure therefore tolerates:
 
@@ -768,10 +777,212 @@ The procedure therefore tolerates:
   is taken at the temperature of the tone-on reading,
 * a change of 10 mV in ``te`` between the two readings,
 * a steady 0.1 K between the detector pair and its replica,
-* ``te`` read 10 mV away from ``det`` and ``detref``, at a cost of 0.15 dB.
+* ``te`` read 10 mV away from ``det`` and ``detref``.
 
-The output load is the condition that matters. 20 percent off costs about
-1 dB at slow_hot, and the load cases were not run at fast_cold, where the
-nominal error is already 0.88 dB. A temperature gradient that changes between
-the two readings, against which the detector devices are drawn as a
-cross-coupled quad, is not imposed by any bench.
+The output load is the condition that matters. At fast_cold a load 20 percent
+low takes the error to 2.16 dB, beyond the 2 dB of the specification's row,
+so the tester's load must be within 10 percent of 100 ohm differential. If the
+shift scales with the load error, a load 10 percent low costs about 0.8 dB on
+top of the nominal error, which keeps the estimate within 2 dB. Only the two
+20 percent cases were run, so that scaling is not simulated. A temperature gradient that
+changes between the two readings, against which the detector devices are drawn
+as a cross-coupled quad, is not imposed by any bench.
+
+Behavioural model
+-----------------
+
+``model/lna.va`` is a Verilog-A model of the amplifier and its detector for
+system simulation, compiled by OpenVAF. It is continuous-time and small: its run in the
+model bench (a small-signal sweep, a noise run and 46 tone levels in one
+transient) took 0.95 s in ngspice at tt. It reads as the equations below, with every parameter
+extracted at one corner from block runs on the extracted core.
+
+* The input is the pad capacitance ``cpad`` at ``rfin`` with a series
+  ``rin``, ``lin``, ``cin``. The voltage across ``cin`` stands for Q1's base
+  drive. ``rin`` is noiseless, because it is mostly the gm Le/Cpi term.
+* Stage one is a current ``imax1 tanh(gm1 v/imax1)`` into a parallel tank
+  ``g1``, ``l1``, ``c1``, loaded by stage two's input, a series ``rx2`` and
+  ``cx2`` (Cc in series with Q3).
+* Stage two is ``imax2 tanh(gm2 v/imax2)``, driven by the stage-one tank
+  voltage, into the balun primary tank ``g2``, ``l2``, ``c2``.
+* The balun is an ideal 1:2 transformer with its centre tap at ground. Each
+  half of the secondary carries half of the series loss ``rs`` (thermal noise
+  at the die temperature) and of the leakage ``ls``.
+* The noise of each stage is referred to its input. Stage one has a series
+  voltage ``en1`` ahead of the input network, a current ``ib1`` across
+  ``cin`` and a current ``ic1`` into its tank. Stage two has a series voltage
+  ``en2`` at its input. These are white power densities (V^2/Hz, A^2/Hz).
+* The detector draws ``idet0 (exp(kdet v(outp)/VT) + exp(kdet v(outn)/VT))/2``
+  from ``det`` through ``rdet`` from ``te`` with ``cdet``, and the replica a
+  steady ``idet0`` from ``detref``. Both scale with ``v(te)/te0``. The
+  average of the pair current under a tone of amplitude a a side is
+  ``idet0 I0(kdet a/VT)``, the law that the tester procedure inverts.
+
+The stagger tuning shows in the parameters: the stage-one load peaks near
+59.5 GHz and the balun load near 63.5 GHz at tt.
+
+Extraction
+~~~~~~~~~~
+
+The model bench (``model`` in ``signoff/lna.toml``) runs five blocks of the
+extracted amplifier at the corner it is given, fits the model to them, compiles
+``model/lna.va`` with OpenVAF in its own run folder and runs the model. Nothing
+is kept between runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block run
+     - Parameters
+   * - Whole amplifier, AC from a 50 ohm source
+     - ``cpad``, ``rin``, ``lin``, ``cin`` from the impedance at ``rfin``,
+       ``gm1`` from the gain to ``c2``, the stage currents for reference
+   * - Same, current injected at ``c2``
+     - ``g1``, ``l1``, ``c1``, ``rx2``, ``cx2``
+   * - Stage two with ``c2`` driven from a low impedance, AC and current
+       injected at ``c3``
+     - ``g2``, ``l2``, ``c2``, ``rs``, ``ls`` from the impedance at ``c3``
+       and the output over ``c3``, then ``gm2``
+   * - Same, noise at the output
+     - ``en2``
+   * - Whole amplifier, noise at the output
+     - ``en1``, ``ib1``, ``ic1``, with stage two as fitted
+   * - Whole amplifier with -10 dBm at 60.5 GHz, and stage two with 250 mV at
+       ``c2``
+     - ``imax1`` and ``imax2``, set so that the tanh gives the compression
+       seen in each run
+   * - Detector with 40 mV a side forced onto the outputs for 10 ns
+     - ``kdet``, ``idet0``, ``te0``
+
+The fits are least squares on the logarithm of the complex response from 52 to
+69 GHz, and the noise fit is non-negative least squares on the relative power.
+A fit that misses its run by more than 1.5 dB stops the bench. In the run
+below the worst misses are 0.68 dB (input), 0.60 dB (stage-one load), 0.86 dB
+(gm1), 0.63 dB (balun), 0.26 dB (gm2) and 0.57 dB (noise). The tank
+conductances ``g1`` and ``g2`` fit to their lower bound of 0.1 uS, so the loss
+of each tank sits in ``rx2`` and ``rs``. The noise fit puts none of stage one's
+noise in ``ib1``.
+
+Figures
+~~~~~~~
+
+From ``signoff run signoff/lna.toml`` (the model bench at each corner). The
+first row is the specification's model agreement row; the next two are its
+stretch rows, which are figures of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Peak gain, model less transistors (dB, magnitude)
+     - at most 1
+     - 0.062
+     - 0.042
+     - 0.004
+     - 0.000
+   * - Input 1 dB compression at 60.5 GHz (dBm, model)
+     - at least -25
+     - -17.5
+     - -15.6
+     - -17.7
+     - -18.6
+   * - Noise figure, highest less lowest from 57 to 64 GHz (dB, model)
+     - at most 1
+     - 0.34
+     - 0.69
+     - 0.41
+     - 0.14
+   * - Peak gain, extracted transistors (dB)
+     -
+     - 18.77
+     - 15.18
+     - 17.50
+     - 21.37
+   * - Peak gain, model (dB)
+     -
+     - 18.71
+     - 15.22
+     - 17.50
+     - 21.37
+   * - Highest noise figure from 57 to 64 GHz, model (dB)
+     -
+     - 4.01
+     - 5.69
+     - 4.04
+     - 2.90
+   * - Highest noise figure from 57 to 64 GHz, transistors (dB)
+     -
+     - 3.96
+     - 5.55
+     - 3.95
+     - 2.90
+   * - Noise figure spread, transistors (dB)
+     -
+     - 0.27
+     - 0.45
+     - 0.25
+     - 0.19
+   * - Stage-one load peak, model (GHz)
+     -
+     - 59.5
+     - 57.0
+     - 58.0
+     - 62.75
+   * - Balun load peak, model (GHz)
+     -
+     - 63.5
+     - 60.75
+     - 61.0
+     - 66.75
+
+The model's compression point is conservative. ``make compression`` drives the
+extracted transistors at tt with -35 to -11 dBm at 60.5 GHz and gives an input
+1 dB compression point of -14.9 dBm, against -17.5 dBm from the model at tt.
+The tanh is fitted at one drive, where it already compresses by about 1.5 dB,
+and its knee is softer than the transistors'. ``make compression`` runs at tt
+only, so the model's compression point at the other corners has no
+transistor counterpart.
+
+Compiling and instantiating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model`` compiles the model into ``build/model/lna.osdi`` (OpenVAF,
+well under a second). In ngspice the compiled file is loaded before the
+circuit, and the parameters of a corner go on the ``.model`` line. The values
+of every corner are printed by the model bench as ``param_NAME`` in its
+command log (``build/signoff/lna/spec/model/CORNER/command.log``). At tt they
+are:
+
+::
+
+   * title
+   .control
+   pre_osdi build/model/lna.osdi
+   .endc
+   .model lna_tt lna cpad=42.2f rin=28.38 lin=246.0p cin=38.06f
+   + gm1=44.28m imax1=9.155m g1=0.1u l1=53.87p c1=19.79f rx2=11.63 cx2=119.7f
+   + gm2=64.30m imax2=18.31m g2=0.1u l2=50.16p c2=117.1f rs=62.01 ls=59.63p
+   + en1=4.921e-19 ib1=0 ic1=3.533e-22 en2=4.145e-19
+   + kdet=0.4325 idet0=24.16u te0=1.5 rdet=12k cdet=40f
+   n1 rfin outp outn te det detref lna_tt
+
+The ports are ``rfin``, ``outp``, ``outn``, ``te``, ``det`` and ``detref``,
+each against ground. The model holds the pad, so the source connects to
+``rfin`` directly. It has no supply pin and no ``tx`` input, and it does not
+model the loopback path, the supply current or the bias start-up.
+
+Touchstone file
+---------------
+
+``make touchstone`` runs the ``sparams`` bench at tt on the extracted core and
+writes ``build/touchstone/lna_tt.s3p``: three single-ended 50 ohm ports
+(``rfin``, ``outp``, ``outn``) in normal mode from 1 to 100 GHz. As in the
+bench, the 30 fF pad and the 20 fF a side sit at the ports and are part of the
+network. Its header says which script and run wrote it.

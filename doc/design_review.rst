@@ -182,8 +182,9 @@ named below are on the extracted core unless they say otherwise.
      - The estimate assumes the 100 ohm load in test mode.
      - minor
      - The load is a test condition of the tester procedure.
-     - ``make drift`` at slow_hot: 1.03 dB and 1.13 dB with the load
-       20 percent high and low.
+     - ``make drift``: 1.03 dB and 1.13 dB at slow_hot with the load
+       20 percent high and low, 0.64 dB and 2.16 dB at fast_cold. The
+       datasheet therefore holds the tester's load within 10 percent.
    * - D9
      - A 1.14 um cmim breaks MIM.f, and probes into the core fail on the
        extracted netlist.

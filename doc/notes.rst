@@ -151,25 +151,78 @@ outputs). It was 0.594 on the schematic. The extracted wiring on the detector
 bases lowers the ``Cd`` divider, and the coupler table moved from -24.6 to
 -24.2 dB at 57 GHz (``make coupler-table``).
 
-**Drift between readings** (``make drift`` at slow_hot, extracted core, worst
-of 57, 60.5 and 64 GHz, budget 2 dB):
+**Drift between readings** (``make drift`` at slow_hot and fast_cold, extracted
+core, worst of 57, 60.5 and 64 GHz, budget 2 dB):
 
-=================================================== ============
-Case                                                Error (dB)
-=================================================== ============
-nominal                                             0.10
-die 10 K hotter at the tone-on reading              0.10
-``te`` 10 mV higher at the tone-on reading          0.10
-detector pair 0.1 K warmer than the replica         0.10
-``te`` read 10 mV away from ``det`` and ``detref``  0.25
-output load 20 percent high                         1.03
-output load 20 percent low                          1.13
-=================================================== ============
+=================================================== ========= =========
+Case                                                slow_hot  fast_cold
+=================================================== ========= =========
+nominal                                             0.10      0.88
+die 10 K hotter at the tone-on reading              0.10      0.86
+``te`` 10 mV higher at the tone-on reading          0.10      0.89
+detector pair 0.1 K warmer than the replica         0.10      0.88
+``te`` read 10 mV away from ``det`` and ``detref``  0.25      0.75
+output load 20 percent high                         1.03      0.64
+output load 20 percent low                          1.13      2.16
+=================================================== ========= =========
 
-The output load is therefore a test condition of the tester procedure. A
-steady temperature offset between the pair and the replica cancels in the
-ratio. The cross-coupled quad is there for a gradient that changes between the
-two readings, which no bench here imposes.
+The output load is therefore a test condition of the tester procedure. At
+fast_cold the estimate already reads 0.59 to 0.88 dB low, and a load 20 percent
+low takes it a further 0.94 to 1.57 dB down, to 2.16 dB at 57 GHz, beyond the
+2 dB budget. The datasheet therefore holds the tester's load within 10 percent
+of 100 ohm. That tolerance assumes the shift scales with the load error, about
+0.8 dB for 10 percent low at fast_cold. Only the two 20 percent cases were run,
+so this scaling is not simulated. A steady
+temperature offset between the pair and the replica cancels in the ratio. The
+cross-coupled quad is there for a gradient that changes between the two
+readings, which no bench here imposes.
+
+Behavioural model
+-----------------
+
+``model/lna.va`` follows the amplifier's block structure: a series RLC input
+behind the pad, stage one as a tanh transconductance into a parallel tank
+loaded by stage two's series RC input, stage two as a second tanh into the
+balun primary tank, and an ideal 1:2 balun with series loss and leakage. Each
+stage carries its equivalent input noise as white sources, and the detector is
+the exponential pair law that the tester procedure inverts. The model bench
+(``benches/model.py``, fits in ``measure/model.py``) runs the blocks in
+``benches/model/`` on the extracted core at its corner, fits, compiles and
+runs the model. The datasheet, section Behavioural model, lists the blocks and
+the parameters that each gives.
+
+``signoff run signoff/lna.toml`` gives (model bench at each corner):
+
+================================== ======= ========= ========= =========
+Figure                             tt      slow_hot  slow_cold fast_cold
+================================== ======= ========= ========= =========
+peak gain, model less transistors  0.062   0.042     0.004     0.000
+input 1 dB compression (dBm)       -17.5   -15.6     -17.7     -18.6
+noise-figure spread, model (dB)    0.34    0.69      0.41      0.14
+noise-figure spread, transistors   0.27    0.45      0.25      0.19
+highest NF, model less transistors 0.05    0.13      0.09      0.00
+stage-one load peak (GHz)          59.5    57.0      58.0      62.75
+balun load peak (GHz)              63.5    60.75     61.0      66.75
+================================== ======= ========= ========= =========
+
+The peaks of the model's fitted loads sit within 1.25 GHz of the stage
+benches' resonances at each corner (58.5 and 64.5 GHz at tt, datasheet run). They are read on a 0.25 GHz grid, and
+the balun's is the peak of the impedance across the primary rather than from
+``c3`` to ground.
+
+``make compression`` drives the transistors at tt from -35 to -11 dBm at
+60.5 GHz and gives an input 1 dB compression point of -14.9 dBm (gain 18.63 dB
+at -35 dBm, 17.66 dB at -15 dBm). The model gives -17.5 dBm at tt, so it is
+conservative by 2.6 dB. Each tanh limit is fitted at a drive where its stage
+compresses by about 1.5 dB, and a tanh compresses more gradually than the
+transistors do below that drive.
+
+The balun primary fault (``tests/faults/balun_primary_typo.patch``, 53 pH for
+35 pH) moves the model's balun load peak to 54 GHz and its stage-one load peak
+to 69 GHz at tt, so the project row ``model_stagger`` reads -15 GHz against at
+least 2 GHz. The transistors' balun resonance falls to 55.5 GHz, the model still
+agrees with them on the peak gain to 0.012 dB, and the gain at tt still reads
+16.5 to 17.3 dB across the band, which is why the resonance rows are there.
 
 Layout
 ------
@@ -230,6 +283,31 @@ Each entry gives what was seen, its cause and the fix.
   added in the script. ``tests/test_measure_noise.py`` runs the noise bench
   with a resistive pad at 85 C and 16.85 C and checks the ratio of the excess
   noise, 358.15 K to 290 K.
+* **Model blocks at 1.5 V at every corner.** The block decks of the model
+  bench first set ``.param vdd=1.5`` after the corner's header, so they ran at
+  1.5 V everywhere, and at slow_hot the operating point failed (timestep too
+  small in the bias reference). The decks now take ``vdd`` from the header.
+* **Input fit 1.85 dB off.** With the pad held at the bench's 30 fF, the
+  series RLC missed the impedance at ``rfin`` by 1.85 dB. The core adds its
+  own capacitance at ``rfin``, so the shunt capacitance is now fitted (42 fF
+  at tt).
+* **Stage-one tank at 65 GHz.** A plain parallel RLC fitted to the impedance at
+  ``c2`` resonated at 65 GHz, while the impedance peaks at 58.5 GHz and stays
+  high above it. Stage two's input is a series RC (Cc with Q3), which the tank
+  now carries.
+* **Compression 11.5 dB pessimistic.** With each tanh limited at its stage's
+  bias current, the model's input 1 dB compression point was -26.4 dBm at tt,
+  against -14.9 dBm on the transistors (``make compression``). The limits are now
+  fitted to a hard drive of each stage. Stage one is driven at -10 dBm,
+  because at -15 dBm its gain rose by 0.16 dB rather than fell.
+* **Noise counted twice.** Stage one's noise read at ``c2``, with stage two's
+  noise from its own block, summed to up to 1.2 dB more output noise than the
+  whole amplifier has (slow_hot, 57 to 70 GHz), and the model's noise figure
+  at slow_hot was 6.44 dB against 5.55 dB (spread 1.15 dB). The two block runs
+  are not independent, which points to noise of stage two that reaches the
+  output both directly and through ``c2``. This was not separated further.
+  Stage one's sources are now fitted to the whole amplifier's output noise,
+  with stage two as fitted.
 
 First circuit
 -------------
@@ -319,6 +397,8 @@ stage1      2.0
 stage2      2.3
 breakdown   14.0
 detector    128.1
+model       26.5
+compression 26.8
 =========== ============
 
 ``bash .ci/run`` on a clean clone with an empty HOME took 2 min 56 s of wall

@@ -11,7 +11,7 @@ This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG
                                            vss          vcas vdd      vss  to vdd3          replica pair ── detref
 ```
 
-The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3 stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
+The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3's DC collector-emitter voltage stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
 
 ## Ports
 
@@ -56,13 +56,26 @@ The mismatch rows, with fixed seeds, in the same run:
 | Q3 VCE (V) | fast_cold | 20 | 1.113 to 1.268 | at most 1.4 |
 | Noise figure, highest (dB) | slow_hot | 20 | 5.50 to 5.81 | at most 6.5 |
 
-The model rows (agreement with the transistors, input compression, noise-figure spread) are not measured, because the model is not built yet.
+The Verilog-A model (`model/lna.va`) is fitted by its bench to block runs on the extracted core at each corner, in the same run. Its rows:
 
-The plots are from `make typical` at tt, on the extracted core.
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Peak gain, model less transistors (dB) | at most 1 | 0.062 | 0.042 | 0.004 | 0.000 |
+| Input 1 dB compression, 60.5 GHz (dBm, stretch, model) | at least -25 | -17.5 | -15.6 | -17.7 | -18.6 |
+| Noise-figure spread 57 to 64 GHz (dB, stretch, model) | at most 1 | 0.34 | 0.69 | 0.41 | 0.14 |
+| Balun load peak less stage-one load peak (GHz, project row, model) | at least 2, tt | 4.0 | | | |
+
+On the transistors at tt, `make compression` gives an input 1 dB compression point of -14.9 dBm, so the model's figure is conservative.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics as min, typical and max, the tester procedure, and how to compile and use the model. The plots are from `make plots` at the four corners, on the extracted core.
 
 | Gain | Noise figure | S11 |
 |---|---|---|
 | ![gain](doc/plots/gain.png) | ![noise figure](doc/plots/nf.png) | ![S11](doc/plots/s11.png) |
+
+| K | Test-mode error |
+|---|---|
+| ![K](doc/plots/k.png) | ![test-mode error](doc/plots/testmode_error.png) |
 
 ![layout of lna_core](doc/plots/layout.png)
 
@@ -71,17 +84,18 @@ The plots are from `make typical` at tt, on the extracted core.
 The project needs `signoff`, the sign-off tool installed on this machine, and it is run in CI on each configuration in `signoff/`. Only a last line of SIGNOFF PASS means signed off.
 
 - `signoff/lna_core.toml` (kind analog) checks the drawn core and its reference: DRC in the kit's KLayout decks, LVS by Magic and netgen, extraction, and the core's DC supply current at tt, slow_hot and fast_cold. It ends SIGNOFF PASS.
-- `signoff/lna.toml` (kind models) holds every locked row and the project's own rows, on the extracted core. It ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet: the Verilog-A model bench and its rows, and the circuit fault that moves a figure of the model.
+- `signoff/lna.toml` (kind models) holds every locked row, the model's rows and the project's own rows, on the extracted core. It ends SIGNOFF PASS, and `signoff/pending` is empty.
 
-Four faults are planted and caught (`tests/faults/`): a long cascode base coil (ringing), the cascode base coil returned to `vdd3` (Q1 headroom), a stale output route in the layout (loading by the test blocks), and a resistive cascode divider in the schematic of the drawn core, which LVS catches.
+Five faults are planted and caught (`tests/faults/`): a long cascode base coil (ringing), the cascode base coil returned to `vdd3` (Q1 headroom), a stale output route in the layout (loading by the test blocks), a resistive cascode divider in the schematic of the drawn core, which LVS catches, and the balun primary entered as 53 pH for 35 pH. The last one is judged twice: on the transistors (balun resonance) and on the model, whose fitted balun load falls below its stage-one load (model stagger).
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`, Python 3 with `venv`, `make`, `patch` and `rsync`. `.ci/run` installs the Debian packages and the Python packages (gdstk and KLayout's Python module among them).
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`, Python 3 with `venv`, `make`, `patch` and `rsync`. `.ci/run` installs the Debian packages and the Python packages (gdstk and KLayout's Python module among them).
 
 ```
 make layout     # draws lna_core and reference_core into build/gds
-make typical    # runs every locked bench at tt, prints the table, writes doc/plots
+make model      # compiles model/lna.va into build/model/lna.osdi
+make typical    # runs every locked bench at tt, prints the table, then make plots
 make test       # runs pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -92,11 +106,14 @@ Other targets are run outside CI, and their results are recorded in `doc/notes.r
 | `make sizing` | sweeps npn13G2 in ngspice and prints the first-cut sizes against the netlist |
 | `make detector` | detector bench with known tones forced onto the outputs, at the four corners |
 | `make stages` | stage gains and the two load resonances in the assembled amplifier, at the four corners |
-| `make drift` | test-mode readings with drift between them and the output load off nominal, at slow_hot |
+| `make drift` | test-mode readings with drift between them and the output load off nominal, at slow_hot and fast_cold |
 | `make breakdown` | Q3's peak VCE under a -25 dBm tone against its base-current reversal voltage, at fast_cold |
 | `make crossings` | every bench at slow and cold, fast and hot at 1.425 V, and passives against transistors |
 | `make coupler-table` | writes `data/coupler_table.csv` from the loopback bench at tt, `rfin` open |
 | `make detector-k` | writes `data/detector_k.csv` from the detector bench at tt |
+| `make plots` | sparams, noise and loopback at the four corners, and the plots in `doc/plots` |
+| `make touchstone` | writes `build/touchstone/lna_tt.s3p`, the extracted amplifier at tt |
+| `make compression` | gain against input level at 60.5 GHz on the transistors, at tt |
 | `make cputime` | CPU seconds of each bench at tt |
 
 The two tables in `data/` are generated files, committed with the benches that write them, and were taken on the extracted core. The test-mode estimate uses them unchanged at every corner and sample.
@@ -107,11 +124,12 @@ The two tables in `data/` are generated files, committed with the benches that w
 |---|---|
 | `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `coils`, `lna` |
 | `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells |
-| `benches/` | ngspice decks and the scripts that read them |
-| `measure/` | S-parameters, noise figure, Fourier gain, the test-mode estimate and the device measures |
+| `model/` | `lna.va`, the Verilog-A model |
+| `benches/` | ngspice decks and the scripts that read them; `benches/model/` holds the model bench's block runs |
+| `measure/` | S-parameters, noise figure, Fourier gain, the test-mode estimate, the device measures and the model's parameter extraction |
 | `sizing/` | device sweep and first-cut sizing |
 | `signoff/` | `lna.toml`, `lna_core.toml`, the copy of the locked limits, and the pending list |
 | `crossings/` | corners for the crossing runs, outside CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `tools/` | plots, the layout picture and the CPU-time script |
-| `doc/` | design notes, the design review table and the plots |
+| `tools/` | plots, the Touchstone writer, the layout picture and the CPU-time script |
+| `doc/` | the datasheet, design notes, the design review table and the plots |
