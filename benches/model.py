@@ -26,7 +26,7 @@ TONE_DBM = np.arange(-40.0, 6.0, 1.0)
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     missing = [name for name in names if name not in os.environ]
     if missing:
         sys.exit(f"model bench: {', '.join(missing)} not set; run it through signoff")

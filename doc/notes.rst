@@ -401,10 +401,11 @@ model       26.5
 compression 26.8
 =========== ============
 
-``bash .ci/run`` on a clean clone with an empty HOME took 2 min 56 s of wall
-time on 8 cores (11 min 51 s of user CPU). It sets up the venv, draws the
-layout, runs 243 tests, then ``signoff run`` on ``lna.toml`` (SIGNOFF OPEN,
-with the model bench pending) and on ``lna_core.toml`` (SIGNOFF PASS).
+``bash .ci/run`` on a clean clone with an empty HOME took 4 min 15 s of wall
+time on 8 cores (14 min 29 s of user CPU). It sets up the venv, draws the
+layout, compiles the model, runs 284 tests, then ``signoff run`` on
+``lna.toml`` (SIGNOFF PASS, with the five fault entries) and on
+``lna_core.toml`` (SIGNOFF PASS).
 
 Departures from the plan
 ------------------------
