@@ -1,5 +1,4 @@
 """Model bench: block runs on the extracted core, parameter extraction, and the Verilog-A model."""
-import math
 import os
 import re
 import shutil
@@ -99,9 +98,8 @@ def model_deck(card):
               "",
               f"* TONES AT {TONE_HZ / 1e9:g} GHz, ONE INSTANCE A LEVEL"]
     for index, dbm in enumerate(TONE_DBM):
-        emf = math.sqrt(8.0 * model.SOURCE_OHMS * 1e-3 * 10.0**(dbm / 10.0))
         lines += [f"* {dbm:g} dBm available",
-                  f"vtone{index} tone{index} 0 dc 0 sin(0 {emf:.9g} {TONE_HZ:g})",
+                  f"vtone{index} tone{index} 0 dc 0 sin(0 {model.available_emf(dbm):.9g} {TONE_HZ:g})",
                   f"rtone{index} tone{index} in{index} 50",
                   f"rtp{index} outp{index} 0 50",
                   f"rtn{index} outn{index} 0 50",
@@ -143,19 +141,18 @@ def main():
 
     # PEAK GAIN AGAINST THE TRANSISTORS
     transistors = read_wrdata(run / "amplifier_ac.txt")
-    transistor_db = 10.0 * np.log10(2.0 * np.abs(transistors["v(outp)"] - transistors["v(outn)"])**2)
+    transistor_db = model.gain_curve_db(transistors["v(outp)"] - transistors["v(outn)"])
     small = read_wrdata(run / "model_ac.txt")
     if not np.allclose(small["frequency"], transistors["frequency"]):
         sys.exit("model bench: the model and transistor sweeps differ")
-    model_db = 10.0 * np.log10(2.0 * np.abs(small["v(outp,outn)"])**2)
+    model_db = model.gain_curve_db(small["v(outp,outn)"])
 
     # COMPRESSION
     tones = read_wrdata(run / "model_tones.txt")
     gains = []
     for index, dbm in enumerate(TONE_DBM):
-        emf = math.sqrt(8.0 * model.SOURCE_OHMS * 1e-3 * 10.0**(dbm / 10.0))
         phasor = tone_phasor(tones["time"], tones[f"v(outp{index},outn{index})"], TONE_HZ, TONE_STOP, TONE_PERIODS)
-        gains.append(transducer_gain_db(phasor, emf))
+        gains.append(transducer_gain_db(phasor, model.available_emf(dbm)))
 
     # NOISE
     noise = read_wrdata(run / "model_noise.txt")
@@ -171,8 +168,8 @@ def main():
         print(f"fit_{name}_db = {worst:.4g}")
     print(f"stage1_bias_ma = {curves['bias1'] * 1e3:.6g}")
     print(f"stage2_bias_ma = {curves['bias2'] * 1e3:.6g}")
-    stage1_ghz = model.peak_frequency(curves["freq"], curves["stage1_load"]) / 1e9
-    balun_ghz = model.peak_frequency(curves["freq"], curves["balun_load"]) / 1e9
+    stage1_ghz = peak_frequency(curves["freq"], np.abs(curves["stage1_load"])) / 1e9
+    balun_ghz = peak_frequency(curves["freq"], np.abs(curves["balun_load"])) / 1e9
     print(f"stage1_load_ghz = {stage1_ghz:.6g}")
     print(f"balun_load_ghz = {balun_ghz:.6g}")
     print(f"stagger_ghz = {(balun_ghz - stage1_ghz):.6g}")
@@ -180,7 +177,7 @@ def main():
     print(f"transistor_peak_ghz = {peak_frequency(transistors['frequency'], transistor_db) / 1e9:.6g}")
     print(f"model_peak_gain_db = {model_db.max():.6g}")
     print(f"model_peak_ghz = {peak_frequency(small['frequency'], model_db) / 1e9:.6g}")
-    print(f"peak_gain_error_db = {abs(model_db.max() - transistor_db.max()):.6g}")
+    print(f"peak_gain_error_db = {model.peak_gain_error_db(model_db, transistor_db):.6g}")
     print(f"small_signal_tone_gain_db = {gains[0]:.6g}")
     print(f"ip1db_dbm = {model.compression_point(TONE_DBM, gains):.6g}")
     print(f"nf_max_db = {nf_db.max():.6g}")

@@ -122,11 +122,6 @@ def stage_one_noise_shapes(freq, inp, load, gm1):
     return [np.abs(series)**2, np.abs(base)**2, np.abs(tank)**2]
 
 
-def peak_frequency(freq, part_curve):
-    magnitude = np.abs(part_curve)
-    return float(np.asarray(freq)[int(np.argmax(magnitude))])
-
-
 # FITS
 
 def _band(freq, values, band, name, zero_ok=False):
@@ -302,6 +297,27 @@ def compression_point(levels_dbm, gains_db):
         raise ValueError("the gain rises by more than 1 dB before it compresses")
     low, high = drop[index - 1], drop[index]
     return float(levels[index - 1] + (1.0 - low) / (high - low) * (levels[index] - levels[index - 1]))
+
+
+def available_emf(dbm):
+    """Peak EMF of a 50 ohm source with this available power."""
+    dbm = _checks.finite_scalar(dbm, "dbm")
+    return float(np.sqrt(8.0 * SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0)))
+
+
+def gain_curve_db(output):
+    """Gain into the 100 ohm differential load for a unit source EMF, from the differential output."""
+    output = _checks.finite_array(output, "output", complex_ok=True)
+    if np.any(output == 0):
+        raise ValueError("the output is zero at some frequency")
+    return 10.0 * np.log10(2.0 * np.abs(output) ** 2)
+
+
+def peak_gain_error_db(model_db, transistor_db):
+    """Magnitude of the model's peak gain less the transistors' peak gain."""
+    model_db = _checks.finite_array(model_db, "model_db")
+    transistor_db = _checks.finite_array(transistor_db, "transistor_db")
+    return float(abs(model_db.max() - transistor_db.max()))
 
 
 def thermal_psd(ohms, temp_c):

@@ -5,6 +5,7 @@ import pytest
 from scipy import special
 
 from measure import model
+from measure.response import peak_frequency
 from measure.testmode import thermal_voltage
 
 FREQ = np.linspace(40e9, 80e9, 161)
@@ -65,8 +66,8 @@ def test_balun_fit_recovers_tank_loss_and_leakage():
     for name in ("l", "c", "rs", "ls"):
         assert close(getattr(part, name), getattr(BALUN, name), 0.02), name
     assert worst < 0.05
-    assert close(model.peak_frequency(FREQ, model.balun_curves(FREQ, part)[0]),
-                 model.peak_frequency(FREQ, primary), 0.01)
+    assert close(peak_frequency(FREQ, np.abs(model.balun_curves(FREQ, part)[0])),
+                 peak_frequency(FREQ, np.abs(primary)), 0.01)
 
 
 # GAIN AND NOISE
@@ -144,7 +145,7 @@ def synthetic_run(folder):
     primary, transfer = model.balun_curves(FREQ, BALUN)
     stage_two = GM2 * primary * transfer
     write_wrdata(folder / "amplifier_ac.txt", "frequency", FREQ, {
-        "v(rfin)": rfin, "v(b1)": rfin, "v(e1)": 0 * rfin, "v(c2)": c2,
+        "v(rfin)": rfin, "v(c2)": c2,
         "v(outp)": 0.5 * c2 * stage_two, "v(outn)": -0.5 * c2 * stage_two})
     write_wrdata(folder / "amplifier_load.txt", "frequency", FREQ,
                  {"v(c2)": model.stage_one_impedance(FREQ, LOAD)})
@@ -254,3 +255,26 @@ def test_compression_point_needs_a_compressed_level_and_matching_lists():
         model.compression_point([-30.0, -20.0], [20.0, 19.9, 18.0])
     with pytest.raises(ValueError):
         model.compression_point([-20.0, -30.0, -10.0], [20.0, 19.9, 18.0])
+
+
+# FIGURES
+
+def test_transducer_gain_of_a_known_output():
+    # 1 V EMF from 50 ohm makes 2.5 mW available, which 0.707 V across 100 ohm delivers
+    assert abs(model.gain_curve_db(np.array([math.sqrt(0.5) + 0j]))[0]) < 1e-12
+    assert close(model.gain_curve_db(np.array([5.0j]))[0], 10.0 * math.log10(50.0), 1e-12)
+    with pytest.raises(ValueError):
+        model.gain_curve_db(np.array([1.0, np.nan]))
+
+
+def test_peak_gain_error_is_a_magnitude_in_both_orders():
+    transistors = np.array([10.0, 18.0, 12.0])
+    assert close(model.peak_gain_error_db(np.array([9.0, 17.4, 11.0]), transistors), 0.6, 1e-12)
+    assert close(model.peak_gain_error_db(np.array([11.0, 18.6, 13.0]), transistors), 0.6, 1e-12)
+    with pytest.raises(ValueError):
+        model.peak_gain_error_db(np.array([]), transistors)
+
+
+def test_available_emf_of_known_powers():
+    assert close(model.available_emf(-10.0), 0.2, 1e-12)
+    assert close(model.available_emf(-35.0), 11.247e-3, 1e-4)

@@ -34,7 +34,7 @@ print stage1_current stage2_current
 
 * transfer from the source EMF
 ac lin 161 40e9 80e9
-wrdata amplifier_ac.txt v(rfin) v(b1) v(e1) v(c2) v(outp) v(outn)
+wrdata amplifier_ac.txt v(rfin) v(c2) v(outp) v(outn)
 
 * stage-one load at c2
 alter vsource acmag=0
