@@ -401,9 +401,9 @@ model       26.5
 compression 26.8
 =========== ============
 
-``bash .ci/run`` on a clean clone with an empty HOME took 4 min 15 s of wall
-time on 8 cores (14 min 29 s of user CPU). It sets up the venv, draws the
-layout, compiles the model, runs 284 tests, then ``signoff run`` on
+``bash .ci/run`` on a clean clone with an empty HOME took 3 min 28 s of wall
+time on 8 cores (11 min 54 s of user CPU). It sets up the venv, draws the
+layout, compiles the model, runs 287 tests, then ``signoff run`` on
 ``lna.toml`` (SIGNOFF PASS, with the five fault entries) and on
 ``lna_core.toml`` (SIGNOFF PASS).
 
