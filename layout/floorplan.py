@@ -2,7 +2,7 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
-from inductance import MU0, STACK, UM, pair, partial_self, spiral_outer
+from inductance import STACK, pair, parallel_mutual, partial_self, spiral_outer
 
 LAYER = "topmetal2"
 CLEARANCE = 10.0
@@ -139,7 +139,6 @@ def _shifted(start, end, distance):
 
 
 def _mutual(first, second, nearest):
-    # Grover, two parallel filaments with any axial overlap
     (a0, a1), (b0, b1) = first, second
     vertical = a0[0] == a1[0]
     if vertical != (b0[0] == b1[0]):
@@ -147,14 +146,7 @@ def _mutual(first, second, nearest):
     axis, across = (1, 0) if vertical else (0, 1)
     distance = max(abs(a0[across] - b0[across]), nearest)
     sense = math.copysign(1, a1[axis] - a0[axis]) * math.copysign(1, b1[axis] - b0[axis])
-    low_a, high_a = sorted((a0[axis], a1[axis]))
-    low_b, high_b = sorted((b0[axis], b1[axis]))
-
-    def term(z):
-        return z * math.asinh(z / distance) - math.hypot(z, distance)
-
-    value = term(high_a - low_b) - term(high_a - high_b) - term(low_a - low_b) + term(low_a - high_b)
-    return sense * MU0 / (4 * math.pi) * value * UM
+    return sense * parallel_mutual((a0[axis], a1[axis]), (b0[axis], b1[axis]), distance)
 
 
 def _legs(points):

@@ -54,16 +54,39 @@ def partial_mutual(length, distance):
         math.asinh(1 / ratio) - math.sqrt(1 + ratio * ratio) + ratio)
 
 
-def over_plane(length, width, layer, plane):
-    # The return current is the bar's image in the plane's top surface, so the loop
-    # is the bar less its mutual with a filament at twice the centre height.
+def parallel_mutual(first, second, distance):
+    # Grover, "Inductance Calculations: Working Formulas and Tables": two parallel
+    # filaments of any lengths and axial offset, spans given as (start, end) along
+    # the common axis, both carrying current in the same sense
+    _check(distance)
+    if not all(math.isfinite(end) for end in (*first, *second)):
+        raise ValueError(f"span not finite in {first} or {second}")
+    (low_a, high_a), (low_b, high_b) = sorted(first), sorted(second)
+    if high_a <= low_a or high_b <= low_b:
+        raise ValueError(f"empty span in {first} or {second}")
+
+    def term(z):
+        return z * math.asinh(z / distance) - math.hypot(z, distance)
+
+    value = term(high_a - low_b) - term(high_a - high_b) - term(low_a - low_b) + term(low_a - high_b)
+    return MU0 / (4 * math.pi) * value * UM
+
+
+def height_over(layer, plane):
+    """Height of a bar's centre above the top of a plane below it, in um."""
     bottom, thickness = _layer(layer)
     plane_bottom, plane_thickness = _layer(plane)
     top = plane_bottom + plane_thickness
     if top >= bottom:
         raise ValueError(f"plane {plane} is not below {layer}")
-    height = bottom + thickness / 2 - top
-    return partial_self(length, width, thickness) - partial_mutual(length, 2 * height)
+    return bottom + thickness / 2 - top
+
+
+def over_plane(length, width, layer, plane):
+    # The return current is the bar's image in the plane's top surface, so the loop
+    # is the bar less its mutual with a filament at twice the centre height.
+    height = height_over(layer, plane)
+    return partial_self(length, width, _layer(layer)[1]) - partial_mutual(length, 2 * height)
 
 
 def pair(length, width, spacing, layer):

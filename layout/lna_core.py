@@ -9,11 +9,10 @@ from pathlib import Path
 import gdstk
 
 import floorplan
-import inductance
+import routes
 
 ROOT = Path(__file__).resolve().parents[1]
 COIL_TRACE = 2.0   # TopMetal2 width of the windings and feeds, as wide as a terminal
-RETURN_PLANE = "metal1"  # ties and rings under the row; no plane lies under the RF wiring
 
 # DEVICE SIZES
 # One constant for each device of netlist/lna_core.sp and the files it includes.
@@ -397,8 +396,7 @@ class Core:
         self.bus_end = 0.0
         self.decaps = []
         self.top = TOP
-        self.routes = {}
-        self.unused = {}
+        self.routes = routes.Routes()
         self.edges = {}
 
     def terminal(self, net, x, bottom, width=COLUMN, route_from=None):
@@ -406,21 +404,20 @@ class Core:
         self.s.box("topmetal2", x, bottom, x + width, self.top)
         self.s.label("topmetal2", net, x + width / 2, self.top - 0.5)
         start = bottom if route_from is None else route_from
-        self.record(net, "topmetal2", Box(x, start, x + width, self.top), "y")
+        self.record(net, "topmetal2", Box(x, start, x + width, self.top), "+y")
         self.edge(net, x, width)
 
     def edge(self, net, x, width):
         self.edges[net] = ("top", x + width / 2, width)
 
-    def record(self, net, layer, box, along, count=1, carried=True):
-        """One series bar of an RF route: its length along the current, its width across it."""
-        length, width = (box.x1 - box.x0, box.y1 - box.y0) if along == "x" else (box.y1 - box.y0, box.x1 - box.x0)
-        (self.routes if carried else self.unused).setdefault(net, []).append((length, width, layer, count))
+    def record(self, net, layer, box, direction, count=1, carried=True):
+        """One series bar of an RF route, with the sense of the current from its devices out to its terminal."""
+        self.routes.record(net, layer, box, direction, count, carried)
 
-    def trace(self, net, layer, box, along):
+    def trace(self, net, layer, box, direction):
         """A bar drawn for this route alone."""
         self.s.rect(layer, box)
-        self.record(net, layer, box, along)
+        self.record(net, layer, box, direction)
 
     def amplifier(self):
         s = self.s
@@ -428,7 +425,7 @@ class Core:
         # INPUT DC BLOCK
         self.cin = cin = s.place(Capacitor, cmim(XCIN), 14.0, ROW - XCIN / 2)
         g1 = cin.mim.x1 + 2.0
-        self.trace("g1", "metal5", Box(cin.bottom.x1 - 0.5, ROW - 1.5, g1 + COLUMN, ROW + 1.5), "x")
+        self.trace("g1", "metal5", Box(cin.bottom.x1 - 0.5, ROW - 1.5, g1 + COLUMN, ROW + 1.5), "+x")
         s.stack(Box(g1, ROW - 1.5, g1 + COLUMN, ROW + 1.5), "metal5", "topmetal2")
         self.terminal("g1", g1, ROW - 1.5, route_from=ROW)
 
@@ -440,7 +437,7 @@ class Core:
         self.terminal("b1", b1, ROW - STRAP[1], route_from=ROW - STRAP[1] + 1.0)
         self.q1 = q1 = s.place(Npn, npn(XQ1_NX), b1 + COLUMN + 0.5 + 0.925, ROW)
         npn_straps(s, q1, strap=COLLECTOR_STRAP, overlay="metal3")
-        self.trace("b1", "metal2", Box(b1 + 1.0, ROW - STRAP[1], q1.emitter.cx, ROW - STRAP[0]), "x")
+        self.trace("b1", "metal2", Box(b1 + 1.0, ROW - STRAP[1], q1.emitter.cx, ROW - STRAP[0]), "-x")
         e1 = q1.emitter.cx - WIDE / 2
         s.stack(Box(e1, ROW - 1.5, e1 + WIDE, ROW + 1.5), "metal2", "topmetal2")
         self.terminal("e1", e1, ROW - 1.5, WIDE, route_from=ROW)
@@ -450,7 +447,7 @@ class Core:
         self.qref1 = s.place(Npn, npn(XQREF1_NX), q1.box.x1 + 1.0 + 3.35, ROW)
         c1 = self.qref1.box.x1 - 3.6
         self.collector_bus("c1", [q1], q1.emitter.x0, c1 + WIDE, q1.emitter.cx)
-        self.record("c1", "topmetal1", Box(q1.emitter.cx, COLLECTOR_BUS[0], c1 + WIDE / 2, COLLECTOR_BUS[1]), "x")
+        self.record("c1", "topmetal1", Box(q1.emitter.cx, COLLECTOR_BUS[0], c1 + WIDE / 2, COLLECTOR_BUS[1]), "+x")
         s.via("topmetal1", Box(c1, COLLECTOR_BUS[0], c1 + WIDE, COLLECTOR_BUS[1]))
         self.terminal("c1", c1, COLLECTOR_BUS[0], WIDE, route_from=sum(COLLECTOR_BUS) / 2)
 
@@ -463,7 +460,7 @@ class Core:
         s.via("metal3", Box(centre + 0.2, q2a.emitter.y0, centre + 2.6, q2a.emitter.y1))
         bus = Box(e2, EMITTER_BUS[0], centre + 2.6, EMITTER_BUS[1])
         s.stack(bus, "metal4", "metal5")
-        self.record("e2", "metal5", Box(e2 + WIDE / 2, bus.y0, centre, bus.y1), "x")
+        self.record("e2", "metal5", Box(e2 + WIDE / 2, bus.y0, centre, bus.y1), "-x")
         s.stack(Box(e2, ROW - 1.5, e2 + WIDE, ROW + 1.5), "metal4", "topmetal2")
         self.terminal("e2", e2, ROW - 1.5, WIDE, route_from=ROW)
         b2 = centre - TM2_SPACE / 2 - COLUMN
@@ -484,7 +481,7 @@ class Core:
         s.via("topmetal1", Box(vdd, cdecv.top.y1 - 3.0, vdd + VDD_COLUMN, cdecv.top.y1))
         s.box("topmetal2", vdd, VDD_BUS[0], vdd + VDD_COLUMN, self.top)
         s.label("topmetal2", "vdd", vdd + VDD_COLUMN / 2, self.top - 0.5)
-        self.record("vdd", "topmetal2", Box(vdd, cdecv.top.y1 - 1.5, vdd + VDD_COLUMN, self.top), "y")
+        self.record("vdd", "topmetal2", Box(vdd, cdecv.top.y1 - 1.5, vdd + VDD_COLUMN, self.top), "+y")
         self.edge("vdd", vdd, VDD_COLUMN)
         self.bus_end = max(self.bus_end, vdd + VDD_COLUMN)
 
@@ -529,10 +526,10 @@ class Core:
         s.stack(Box(centre - E3_COLUMN / 2, ROW - 1.5, centre + E3_COLUMN / 2, ROW + 1.5), "metal2", "topmetal2")
         self.terminal("e3", centre - E3_COLUMN / 2, ROW - 1.5, E3_COLUMN, route_from=ROW)
         self.ground_terminal("vss_e3", centre + E3_COLUMN / 2 + TM2_SPACE)
-        self.trace("cc", "metal5", Box(cc.bottom.x1 - 1.0, B3_STRAP[0], centre, B3_STRAP[1]), "x")
+        self.trace("cc", "metal5", Box(cc.bottom.x1 - 1.0, B3_STRAP[0], centre, B3_STRAP[1]), "-x")
         strap = Box(centre - 1.5, B3_STRAP[0], centre + 2.5, B3_STRAP[1])
         s.stack(strap, "metal2", "metal5")
-        self.trace("cc", "metal2", Box(centre - 1.5, strap.cy, centre + 1.5, ROW - STRAP[0]), "y")
+        self.trace("cc", "metal2", Box(centre - 1.5, strap.cy, centre + 1.5, ROW - STRAP[0]), "-y")
         self.q3 = (q3a, q3b)
 
         # STAGE TWO BASE CHOKE
@@ -554,7 +551,7 @@ class Core:
         self.terminal("c3", terminal, ct.top.y0, route_from=ct.top.cy)
         self.vdd3_x = vdd3 = terminal + COLUMN + 2.1
         landing = Box(vdd3, self.top - 1.9, vdd3 + 2.5, self.top)
-        self.trace("vdd3", "metal5", Box(vdd3, ct.bottom.y1 - 0.5, vdd3 + 2.5, self.top), "y")
+        self.trace("vdd3", "metal5", Box(vdd3, ct.bottom.y1 - 0.5, vdd3 + 2.5, self.top), "+y")
         s.stack(landing, "metal5", "topmetal2")
         s.box("topmetal2", vdd3, landing.y0, vdd3 + 2.5, self.top)
         s.label("topmetal2", "vdd3", vdd3 + 1.25, self.top - 0.5)
@@ -566,7 +563,7 @@ class Core:
         # The AC ground of the primary is a cmim right at the vdd3 terminal, on
         # the local ground. The DC drop and its large cmim stay at the bottom edge.
         local = s.place(Capacitor, cmim(XCDECT), drop + 2.5 + 2.0, self.top - 1.5 - XCDECT)
-        self.record("vdd3", "topmetal1", Box(vdd3 + 1.25, landing.y0, local.top.x0 + 1.0, landing.y1), "x")
+        self.record("vdd3", "topmetal1", Box(vdd3 + 1.25, landing.y0, local.top.x0 + 1.0, landing.y1), "-x")
         s.box("topmetal1", vdd3, landing.y0, local.top.x0 + 2.0, landing.y1)
         s.box("topmetal1", local.top.x0, local.top.y1 - 2.0, local.top.x0 + 2.0, landing.y1)
         self.decap_span = (local.box.x0, local.box.x1)
@@ -586,13 +583,13 @@ class Core:
         if feed_to is None:
             return
         half = (x1 - x0) / 4
-        self.record(net, "topmetal1", Box(centre - half, COLLECTOR_BUS[0], centre, COLLECTOR_BUS[1]), "x", 2, carried)
+        self.record(net, "topmetal1", Box(centre - half, COLLECTOR_BUS[0], centre, COLLECTOR_BUS[1]), "+x", 2, carried)
         stub = Box(centre - 1.0, COLLECTOR_BUS[1], centre + 1.0, FEED[1])
         s.rect("topmetal1", stub)
-        self.record(net, "topmetal1", Box(stub.x0, COLLECTOR_BUS[1], stub.x1, FEED[0]), "y", 1, carried)
+        self.record(net, "topmetal1", Box(stub.x0, COLLECTOR_BUS[1], stub.x1, FEED[0]), "+y", 1, carried)
         feed = Box(centre, FEED[0], feed_to, FEED[1])
         s.rect("topmetal1", feed)
-        self.record(net, "topmetal1", feed, "x", 1, carried)
+        self.record(net, "topmetal1", feed, "+x" if feed_to > centre else "-x", 1, carried)
 
     def ground_terminal(self, name, x, plane_top=PLANE_TOP):
         """A vss terminal beside a grounded coil end, on TopMetal2 straight down to the plane."""
@@ -600,7 +597,7 @@ class Core:
         self.s.stack(landing, "metal5", "topmetal2")
         self.s.box("topmetal2", x, landing.y0, x + COLUMN, self.top)
         self.s.label("topmetal2", "vss", x + COLUMN / 2, self.top - 0.5)
-        self.record(name, "topmetal2", Box(x, landing.cy, x + COLUMN, self.top), "y")
+        self.record(name, "topmetal2", Box(x, landing.cy, x + COLUMN, self.top), "+y")
         self.edge(name, x, COLUMN)
 
     def vss_hole(self, box, margin=1.0):
@@ -1053,10 +1050,6 @@ def windings(coils):
     return values
 
 
-def route_inductance(bars):
-    return sum(inductance.over_plane(length, width, layer, RETURN_PLANE) / count for length, width, layer, count in bars)
-
-
 def floor_plan(core, coils_netlist):
     values = windings(coils_netlist)
     coils = [
@@ -1072,30 +1065,11 @@ def floor_plan(core, coils_netlist):
     return floorplan.plan(core.width, core.top, core.edges, coils)
 
 
-def write_routes(core, plan, path):
-    lines = [
-        "* Generated by layout/lna_core.py (make layout) from the drawn core and its floor plan. Do not edit.",
-        "* Each route is the core wiring from a coil terminal to its devices, as partial",
-        "* inductance over the Metal1 ground. Each feed is half of a coil's go-and-return",
-        "* pair outside the core, for one end.",
-    ]
-    for net in sorted(core.routes):
-        lines.append(f".param route_{net}={route_inductance(core.routes[net]) * 1e12:.2f}p")
-    for name in sorted(plan.feed_inductance):
-        key = name.replace(" ", "_")
-        share = 1.0 if name.endswith("centre") else 0.5
-        lines.append(f".param feed_{key}={plan.feed_inductance[name] * share * 1e12:.2f}p")
-    for net in sorted(core.unused):
-        lines.append(f"* {net} collector bus {route_inductance(core.unused[net]) * 1e12:.2f} pH, in series with "
-                     "the collector current, so not carried")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Draws lna_core and reference_core and writes the core routes.")
     parser.add_argument("folder", type=Path, help="where the GDS files go")
     parser.add_argument("--routes", type=Path, default=ROOT / "build/layout/routes.sp")
+    parser.add_argument("--coupling", type=Path, default=ROOT / "build/layout/route_coupling.sp")
     parser.add_argument("--floorplan", type=Path, help="PNG of the floor plan")
     args = parser.parse_args()
     args.folder.mkdir(parents=True, exist_ok=True)
@@ -1105,7 +1079,7 @@ def main():
         library, cores[name] = draw(name, devices, test_blocks)
         library.write_gds(str(args.folder / f"{name}.gds"))
     plan = floor_plan(cores["lna_core"], ROOT / "netlist/coils.sp")
-    write_routes(cores["lna_core"], plan, args.routes)
+    routes.write(cores["lna_core"].routes, plan.feed_inductance, args.routes, args.coupling)
     if args.floorplan:
         floorplan.draw(plan, args.floorplan)
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
 BENCHES = ROOT / "benches"
 BUILD = ROOT / "build" / "sizing"
+LAYOUT = ROOT / "build" / "layout"     # written by make layout
 
 # BAND AND TARGETS
 SOURCE_RESISTANCE = 50.0
@@ -68,6 +69,18 @@ def _statements(text):
     return statements
 
 
+def _global_statements(text):
+    depth = 0
+    for statement in _statements(text):
+        keyword = statement.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0:
+            yield statement
+
+
 def _statement(text, name, source):
     found = [s for s in _statements(text) if s.split()[0].lower() == name.lower()]
     if len(found) != 1:
@@ -75,8 +88,48 @@ def _statement(text, name, source):
     return found[0]
 
 
-def instance_parameters(text, name, source="netlist"):
-    """Parameters of one subcircuit instance, with lower-case names and values in SI."""
+_NAME = re.compile(r"[a-z_]\w*", re.I)
+
+
+def parameter_value(text, parameters):
+    """Value of a SPICE number, or of a braced product of numbers and parameter names."""
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    value = 1.0
+    for factor in text[1:-1].split("*"):
+        factor = factor.strip()
+        if not _NAME.fullmatch(factor):
+            value *= spice_number(factor)
+        elif factor.lower() in parameters:
+            value *= parameters[factor.lower()]
+        else:
+            raise SizingError(f"no .param gives {factor}")
+    return value
+
+
+def global_parameters(text, source, parameters=None):
+    """Values of the .param lines outside any subcircuit, added to parameters."""
+    parameters = {} if parameters is None else parameters
+    for statement in _global_statements(text):
+        keyword, _, assignments = statement.partition(" ")
+        if keyword.lower() != ".param":
+            continue
+        for token in re.sub(r"\s*=\s*", "=", assignments).split():
+            key, separator, value = token.partition("=")
+            if not separator or not _NAME.fullmatch(key):
+                raise SizingError(f"{source}: .param has {token!r}")
+            if key.lower() in parameters:
+                raise SizingError(f"{source}: .param sets {key} a second time")
+            try:
+                parameters[key.lower()] = parameter_value(value, parameters)
+            except SizingError as error:
+                raise SizingError(f"{source}: .param has {token!r} ({error})") from None
+    return parameters
+
+
+def instance_parameters(text, name, source="netlist", scope=None):
+    """Parameters of one subcircuit instance, with lower-case names and values in SI.
+    Braced values are resolved from scope, a dict of lower-case parameter names."""
     parameters = {}
     for token in _statement(text, name, source).split()[1:]:
         key, separator, value = token.partition("=")
@@ -85,14 +138,14 @@ def instance_parameters(text, name, source="netlist"):
         if key.lower() in parameters:
             raise SizingError(f"{source}: {name} sets {key} twice")
         try:
-            parameters[key.lower()] = spice_number(value)
-        except SizingError:
-            raise SizingError(f"{source}: {name} has {token!r}") from None
+            parameters[key.lower()] = parameter_value(value, scope or {})
+        except SizingError as error:
+            raise SizingError(f"{source}: {name} has {token!r} ({error})") from None
     return parameters
 
 
-def instance_parameter(text, name, key, source="netlist"):
-    parameters = instance_parameters(text, name, source)
+def instance_parameter(text, name, key, source="netlist", scope=None):
+    parameters = instance_parameters(text, name, source, scope)
     if key.lower() not in parameters:
         raise SizingError(f"{source}: {name} has no {key}")
     return parameters[key.lower()]
@@ -309,20 +362,62 @@ def _read(path):
     return path.read_text()
 
 
+WINDINGS = (("lg", "xlg", "l"), ("le1", "xle1", "l"), ("lint", "xlint", "l"), ("lb2", "xlb2", "l"),
+            ("ld1", "xld1", "l"), ("le3", "xle3", "l"), ("lp", "xbalun", "lp"))
+
+
+def _includes(text, path):
+    """Files that a netlist includes, found from its own folder as ngspice does."""
+    found = []
+    for statement in _global_statements(text):
+        tokens = statement.split()
+        if tokens[0].lower() not in (".include", ".inc"):
+            continue
+        if len(tokens) != 2:
+            raise SizingError(f"{path.name}: {statement!r} is not a single include")
+        included = (path.parent / tokens[1].strip("'\"")).resolve()
+        if not included.is_file():
+            hint = ", run make layout" if LAYOUT in included.parents else ""
+            raise SizingError(f"{path.name} includes {included}, which is missing{hint}")
+        found.append(included)
+    return found
+
+
+def netlist_parameters(path, text=None):
+    """Parameters seen inside the subcircuit of a netlist file: the .param lines of the
+    file and of the files it includes, overridden by the defaults on its .subckt line."""
+    text = _read(path) if text is None else text
+    parameters = {}
+    for included in _includes(text, path):
+        global_parameters(included.read_text(), included.name, parameters)
+    global_parameters(text, path.name, parameters)
+    parameters.update(instance_parameters(text, ".subckt", path.name, parameters))
+    return parameters
+
+
+def coil_values(path):
+    """Inductance and feed of every coil and of the balun primary, and the balun k."""
+    text = _read(path)
+    parameters = netlist_parameters(path, text)
+    values, feeds = {}, {}
+    for key, name, inductance in WINDINGS:
+        values[key] = instance_parameter(text, name, inductance, path.name, parameters)
+        feeds[key] = instance_parameter(text, name, "feed", path.name, parameters)
+    values["k"] = instance_parameter(text, "xbalun", "k", path.name, parameters)
+    values["feeds"] = feeds
+    return values
+
+
 def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
     if constants is None:
         constants = cmim_constants()
-    coils, core = _read(netlist / "coils.sp"), _read(netlist / "lna_core.sp")
+    core = _read(netlist / "lna_core.sp")
     stage1, stage2 = _read(netlist / "stage1.sp"), _read(netlist / "stage2.sp")
-    coil, balun = _read(netlist / "coil.sp"), _read(netlist / "balun.sp")
     detector, bench = _read(netlist / "detector.sp"), _read(benches / "sparams.sp")
 
-    values = {}
-    for key, name in (("lg", "xlg"), ("le1", "xle1"), ("lint", "xlint"), ("lb2", "xlb2"),
-                      ("ld1", "xld1"), ("le3", "xle3")):
-        values[key] = instance_parameter(coils, name, "l", "coils.sp")
-    values["lp"] = instance_parameter(coils, "xbalun", "lp", "coils.sp")
-    values["k"] = instance_parameter(coils, "xbalun", "k", "coils.sp")
+    # Each coil has a feed at both ends, and so has the balun primary. The feeds are
+    # the drawn ones, from the .param lines that make layout writes for coils.sp.
+    values = coil_values(netlist / "coils.sp")
 
     def cmim(text, name, source):
         return cmim_capacitance(instance_parameter(text, name, "w", source),
@@ -340,11 +435,6 @@ def netlist_values(netlist=NETLIST, benches=BENCHES, constants=None):
     values["detector_nx"] = round(instance_parameter(detector, "xqdp", "nx", "detector.sp"))
 
     values["ct"] = cmim(stage2, "xct", "stage2.sp")
-
-    # Each coil has a feed at both ends, and so has the balun primary. The first cut
-    # takes the models' default feeds, because the drawn ones come from the layout.
-    values["coil_feed"] = 2.0 * instance_parameter(coil, ".subckt", "feed", "coil.sp")
-    values["balun_feed"] = 2.0 * instance_parameter(balun, ".subckt", "feed", "balun.sp")
     values["pad"] = element_value(bench, "cpad", "sparams.sp")
     values["load"] = element_value(bench, "cloadp", "sparams.sp")
     if element_value(bench, "cloadn", "sparams.sp") != values["load"]:
@@ -467,10 +557,11 @@ def netlist_figures(records, netlist, i1, i3):
 # REPORT
 
 def report_rows(cut, netlist, figures, i1, i3, constants):
-    coil, feed = netlist["coil_feed"], netlist["balun_feed"]
-
     def ph(value):
         return f"{value * 1e12:.1f}"
+
+    def coil(key):
+        return ph(cut[key] - 2.0 * netlist["feeds"][key])
 
     def ff(value):
         return f"{value * 1e15:.0f}"
@@ -499,27 +590,30 @@ def report_rows(cut, netlist, figures, i1, i3, constants):
         ("Q3 density", "mA/Nx", f"{cut['q3_density']:.3f}", f"{figures['q3_density']:.3f}",
          f"fT at {FT_FRACTION:.0%} of its peak"),
         ("I3", "mA", f"{cut['i3']:.2f}", f"{i3:.2f}", "both devices"),
-        ("Le1", "pH", ph(cut["le1"] - coil), ph(netlist["le1"]), "wT Le1 = 50 ohm"),
-        ("Lg", "pH", ph(cut["lg"] - coil), ph(netlist["lg"]),
+        ("Le1", "pH", coil("le1"), ph(netlist["le1"]), "wT Le1 = 50 ohm"),
+        ("Lg", "pH", coil("lg"), ph(netlist["lg"]),
          "loop with pad, Cin and Cpi resonant at 60.5 GHz"),
-        ("Lint", "pH", ph(cut["lint"] - coil), ph(netlist["lint"]), "sqrt(Lint/C) = 1/gm2"),
-        ("Lb2", "pH", "<= " + ph(cut["lb2"] - coil), ph(netlist["lb2"]),
+        ("Lint", "pH", coil("lint"), ph(netlist["lint"]), "sqrt(Lint/C) = 1/gm2"),
+        ("Lb2", "pH", "<= " + coil("lb2"), ph(netlist["lb2"]),
          "Re Ze2 > 0 up to 100 GHz, at most 100 pH"),
-        ("Ld1", "pH", ph(cut["ld1"] - coil), ph(netlist["ld1"]), "c2 node resonant at 57 GHz"),
+        ("Ld1", "pH", coil("ld1"), ph(netlist["ld1"]), "c2 node resonant at 57 GHz"),
         ("Cc", "fF", ff(cut["cc"]), ff(netlist["cc"]), f"4 x Q3 input, {cc_side:.1f} um square cmim"),
-        ("Le3", "pH", ph(cut["le3"] - coil), ph(netlist["le3"]), "w Le3 = 1/gm3 at 60.5 GHz"),
-        ("balun lp", "pH", ph(cut["lp"] - feed), ph(netlist["lp"]), "c3 node resonant at 64 GHz"),
+        ("Le3", "pH", coil("le3"), ph(netlist["le3"]), "w Le3 = 1/gm3 at 60.5 GHz"),
+        ("balun lp", "pH", coil("lp"), ph(netlist["lp"]), "c3 node resonant at 64 GHz"),
     ]
 
 
 def format_report(rows, cut, netlist):
     header = ("quantity", "unit", "derived", "netlist", "basis")
     widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(4)]
+    feeds = ", ".join(f"{label} {2.0 * netlist['feeds'][key] * 1e12:.1f}" for label, key in (
+        ("Lg", "lg"), ("Le1", "le1"), ("Lint", "lint"), ("Lb2", "lb2"), ("Ld1", "ld1"),
+        ("Le3", "le3"), ("balun lp", "lp")))
     lines = [
         f"First-cut sizes from the npn13G2 table at {DESIGN_TABLE[1]:g} C, hbt_{DESIGN_TABLE[0]}, "
         "against the netlist.",
-        f"Coil values are the coil l parameter, less {netlist['coil_feed'] * 1e12:.0f} pH of coil "
-        f"feeds ({netlist['balun_feed'] * 1e12:.0f} pH on the balun primary).",
+        "Coil values are the l parameter, so the derived totals are shown less the drawn feeds "
+        f"at both ends ({feeds} pH).",
         "Netlist currents are from an operating point of lna.sp at tt, 27 C and 1.5 V.",
         f"Inputs: pad {netlist['pad'] * 1e15:.0f} fF, Cin {netlist['cin'] * 1e15:.0f} fF, "
         f"load {netlist['load'] * 1e15:.0f} fF and detector {cut['detector'] * 1e15:.1f} fF a side, "

@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import inductance  # noqa: E402
-from inductance import over_plane, pair, partial_mutual, partial_self, spiral_outer, wheeler  # noqa: E402
+from inductance import (  # noqa: E402
+    over_plane, pair, parallel_mutual, partial_mutual, partial_self, spiral_outer, wheeler)
 
 MU0 = 4e-7 * math.pi
 
@@ -43,6 +44,32 @@ def neumann_bar(length, width, thickness, points=(120, 60)):
 def test_mutual_matches_neumann(length, distance):
     assert partial_mutual(length, distance) == pytest.approx(
         neumann_filaments(length, distance), rel=2e-3)
+
+
+def neumann_offset(first, second, distance, points=3000):
+    # Midpoint double sum over two parallel filaments of any spans along one axis.
+    a = first[0] + (np.arange(points) + 0.5) * (first[1] - first[0]) / points
+    b = second[0] + (np.arange(points) + 0.5) * (second[1] - second[0]) / points
+    r = np.sqrt((a[:, None] - b[None, :]) ** 2 + distance ** 2)
+    step = (first[1] - first[0]) * (second[1] - second[0]) / points ** 2
+    return MU0 / (4 * math.pi) * np.sum(step / r) * 1e-6
+
+
+@pytest.mark.parametrize("first, second, distance", [
+    ((0, 10.5), (-1.7, 10.5), 4.0),    # two terminal columns of unequal length
+    ((0, 20), (5, 45), 6.0),           # partly overlapping
+    ((0, 8), (12, 30), 3.0),           # end to end with a gap
+    ((0, 40), (10, 20), 2.5),          # one inside the other
+])
+def test_unequal_offset_mutual_matches_neumann(first, second, distance):
+    assert parallel_mutual(first, second, distance) == pytest.approx(
+        neumann_offset(first, second, distance), rel=2e-3)
+    assert parallel_mutual(second, first, distance) == pytest.approx(parallel_mutual(first, second, distance))
+
+
+def test_equal_aligned_mutual_is_the_closed_form():
+    assert parallel_mutual((0, 30), (0, 30), 4) == pytest.approx(partial_mutual(30, 4), rel=1e-12)
+    assert parallel_mutual((30, 0), (0, 30), 4) == pytest.approx(partial_mutual(30, 4), rel=1e-12)
 
 
 @pytest.mark.parametrize("length, width, thickness", [(100, 10, 3), (50, 2, 0.49), (30, 6, 2)])
@@ -117,6 +144,9 @@ def test_spiral_that_cannot_fit():
     lambda: over_plane(10, 2, "metal3", "metal3"),
     lambda: over_plane(10, -2, "metal3", "metal1"),
     lambda: pair(10, 2, 0, "topmetal2"),
+    lambda: parallel_mutual((0, 10), (0, 10), 0),
+    lambda: parallel_mutual((0, 0), (0, 10), 2),
+    lambda: parallel_mutual((0, 10), (0, math.nan), 2),
     lambda: pair(10, 2, 2, "TopMetal2"),
     lambda: wheeler(1, 50, 60),
     lambda: wheeler(0, 50, 40),
