@@ -2,6 +2,7 @@
 .param vdd=1.5
 .param ftone=60.5e9
 .param emf=11.247e-3
+.param routes=1
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -23,7 +24,7 @@ rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
 rtx tx 0 50
-xdut rfin outp outn tx te det detref vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
 
 .control
 set wr_singlescale

@@ -2,6 +2,7 @@
 .param vdd=1.5
 .param ftone=60.5e9
 .param amplitude=40e-3
+.param routes=1
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -28,7 +29,7 @@ rloadp outp 0 50
 cloadp outp 0 20f
 rloadn outn 0 50
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
 
 .control
 set wr_singlescale

@@ -4,6 +4,7 @@
 .param rsource=50
 .param ftone=60.5e9
 .param tone=0
+.param routes=1
 * -10 dBm available from 50 ohm is an EMF of 0.2 V
 .param emf=0.2
 .include ../netlist/lna.sp
@@ -31,7 +32,7 @@ rloadp outp 0 50
 rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
 
 .control
 set wr_singlescale

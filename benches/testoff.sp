@@ -1,5 +1,6 @@
 * LNA loading by the disabled test blocks: lna against the same circuit without them
 .param vdd=1.5
+.param routes=1
 .include ../netlist/lna.sp
 .include ../netlist/reference_core.sp
 .include bondwire.sp
@@ -26,7 +27,7 @@ rloadp outp 0 50
 rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
 
 * REFERENCE
 vsupplyref supplyref 0 {vdd}
@@ -38,7 +39,7 @@ rloadpref outpref 0 50
 rloadnref outnref 0 50
 cloadpref outpref 0 20f
 cloadnref outnref 0 20f
-xreference rfinref outpref outnref vddref 0 reference
+xreference rfinref outpref outnref vddref 0 reference routes={routes}
 
 .control
 ac lin 29 57e9 64e9

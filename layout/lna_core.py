@@ -338,6 +338,7 @@ LOAD_TOP = 66.0    # top of the detector loads
 FILTER_Y = {"det": LOAD_TOP - 9.5, "detref": LOAD_TOP - 18.5}
 SLOT = 3.0         # Slt.a, at least 2.8 um
 SLOT_PITCH = 11.0  # 7.4 percent of the plane, against 6 percent (Slt.i)
+COLLECTOR_ONLY = "is in series with the collector current, outside the tank loop"
 RING = 0.5         # side of an npn13G2 substrate ring
 RAIL = (ROW - 4.6, ROW - 4.0)  # Metal1 from the ring contacts to the ties below the row
 COLUMN = 2.0       # width of a terminal on TopMetal2
@@ -410,9 +411,9 @@ class Core:
     def edge(self, net, x, width):
         self.edges[net] = ("top", x + width / 2, width)
 
-    def record(self, net, layer, box, direction, count=1, carried=True):
+    def record(self, net, layer, box, direction, count=1, left_out=None):
         """One series bar of an RF route, with the sense of the current from its devices out to its terminal."""
-        self.routes.record(net, layer, box, direction, count, carried)
+        self.routes.record(net, layer, box, direction, count, left_out)
 
     def trace(self, net, layer, box, direction):
         """A bar drawn for this route alone."""
@@ -530,6 +531,7 @@ class Core:
         strap = Box(centre - 1.5, B3_STRAP[0], centre + 2.5, B3_STRAP[1])
         s.stack(strap, "metal2", "metal5")
         self.trace("cc", "metal2", Box(centre - 1.5, strap.cy, centre + 1.5, ROW - STRAP[0]), "-y")
+        self.record("cc", "metal2", Box(q3a.emitter.x1, ROW - STRAP[1], centre, ROW - STRAP[0]), "+x", 2)
         self.q3 = (q3a, q3b)
 
         # STAGE TWO BASE CHOKE
@@ -543,9 +545,11 @@ class Core:
         self.ct = ct = s.place(Capacitor, cmim(XCT), q3b.box.x1 + 2.5, self.top - 3.6 - XCT)
         drop_x = ct.mim.x0 - 0.6 - 2.0
         self.collector_bus("c3", [q3a, q3b], q3a.emitter.x0, q3b.emitter.x1, centre, feed_to=drop_x + 2.0,
-                           carried=False)
+                           left_out=COLLECTOR_ONLY)
         s.box("topmetal1", drop_x, ct.top.y0, drop_x + 2.0, FEED[1])
+        self.record("c3", "topmetal1", Box(drop_x, ct.top.cy, drop_x + 2.0, FEED[0]), "-y", left_out=COLLECTOR_ONLY)
         s.box("topmetal1", drop_x, ct.top.y0, ct.top.x0 + 1.0, ct.top.y1)
+        self.record("c3", "topmetal1", Box(drop_x + 1.0, ct.top.y0, ct.top.x0, ct.top.y1), "+x", left_out=COLLECTOR_ONLY)
         terminal = ct.mim.x0 + 0.5
         s.via("topmetal1", Box(terminal, ct.top.y0, terminal + COLUMN, ct.top.y1))
         self.terminal("c3", terminal, ct.top.y0, route_from=ct.top.cy)
@@ -573,7 +577,7 @@ class Core:
         pad = rch1.pads[1]
         s.box("metal1", pad.x0, pad.y0, pad.x1, ROW - STRAP[1])
 
-    def collector_bus(self, net, devices, x0, x1, centre, feed_to=None, carried=True):
+    def collector_bus(self, net, devices, x0, x1, centre, feed_to=None, left_out=None):
         """TopMetal1 over the collector straps, fed at the centre and carried on to its terminal."""
         s = self.s
         for q in devices:
@@ -583,13 +587,13 @@ class Core:
         if feed_to is None:
             return
         half = (x1 - x0) / 4
-        self.record(net, "topmetal1", Box(centre - half, COLLECTOR_BUS[0], centre, COLLECTOR_BUS[1]), "+x", 2, carried)
+        self.record(net, "topmetal1", Box(centre - half, COLLECTOR_BUS[0], centre, COLLECTOR_BUS[1]), "+x", 2, left_out)
         stub = Box(centre - 1.0, COLLECTOR_BUS[1], centre + 1.0, FEED[1])
         s.rect("topmetal1", stub)
-        self.record(net, "topmetal1", Box(stub.x0, COLLECTOR_BUS[1], stub.x1, FEED[0]), "+y", 1, carried)
+        self.record(net, "topmetal1", Box(stub.x0, COLLECTOR_BUS[1], stub.x1, FEED[0]), "+y", 1, left_out)
         feed = Box(centre, FEED[0], feed_to, FEED[1])
         s.rect("topmetal1", feed)
-        self.record(net, "topmetal1", feed, "+x" if feed_to > centre else "-x", 1, carried)
+        self.record(net, "topmetal1", feed, "+x" if feed_to > centre else "-x", 1, left_out)
 
     def ground_terminal(self, name, x, plane_top=PLANE_TOP):
         """A vss terminal beside a grounded coil end, on TopMetal2 straight down to the plane."""
@@ -1002,6 +1006,8 @@ class Core:
             s.rect("topmetal1", landing)
             s.via("topmetal1", landing)
             bottom = landing.y0
+            self.record(net, "topmetal2", Box(x, landing.cy, x + COLUMN, self.top), "+y",
+                        left_out="carries the detector coupler current only")
         s.box("topmetal2", x, bottom, x + COLUMN, self.top)
         s.label("topmetal2", net, x + COLUMN / 2, self.top - 0.5)
         self.edge(net, x, COLUMN)

@@ -115,10 +115,16 @@ class Routes:
     def __init__(self):
         self.carried = {}
         self.unused = {}
+        self.reasons = {}
 
-    def record(self, net, layer, box, direction, count=1, carried=True):
+    def record(self, net, layer, box, direction, count=1, left_out=None):
+        """A bar that carries the coil current, or with left_out the reason why it does not."""
         bar = Bar(net, layer, box.x0, box.y0, box.x1, box.y1, direction, count)
-        (self.carried if carried else self.unused).setdefault(net, []).append(bar)
+        if left_out is None:
+            self.carried.setdefault(net, []).append(bar)
+        else:
+            self.unused.setdefault(net, []).append(bar)
+            self.reasons.setdefault(net, set()).add(left_out)
         return bar
 
     def bars(self):
@@ -199,8 +205,8 @@ def write(routes, feeds, path, coupling_path):
         (a, b), factor = max(dropped.items(), key=lambda item: abs(item[1]))
         lines.append(f"* {len(kept)} couplings carried; the largest left out is k {factor:.4f} ({a}, {b})")
     for net in sorted(routes.unused):
-        lines.append(f"* {net} collector bus {pico(route_inductance(routes.unused[net]))} pH, in series with "
-                     "the collector current, so not carried")
+        lines.append(f"* {net}: {pico(route_inductance(routes.unused[net]))} pH more drawn, not carried because "
+                     f"it {' and '.join(sorted(routes.reasons[net]))}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 

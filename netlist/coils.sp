@@ -17,12 +17,12 @@ lrg1 g1 mg1 {routes*route_g1}
 rrg1 mg1 ng1 {routes*route_g1*w0/12}
 lrb1 b1 mb1 {routes*route_b1}
 rrb1 mb1 nb1 {routes*route_b1*w0/12}
-xlg ng1 nb1 vss coil l=164p feed={feed_lg}
+xlg ng1 nb1 vss coil l=165p feed={feed_lg}
 lre1 e1 me1 {routes*route_e1}
 rre1 me1 ne1 {routes*route_e1*w0/12}
 lrvss_e1 vss mvss_e1 {routes*route_vss_e1}
 rrvss_e1 mvss_e1 nvsse1 {routes*route_vss_e1*w0/12}
-xle1 ne1 nvsse1 vss coil l=22p feed={feed_le1}
+xle1 ne1 nvsse1 vss coil l=24p feed={feed_le1}
 
 * STAGE ONE
 * Lint resonates the Q1 collector and the Q2 emitter near the band
@@ -30,7 +30,7 @@ lrc1 c1 mc1 {routes*route_c1}
 rrc1 mc1 nc1 {routes*route_c1*w0/12}
 lre2 e2 me2 {routes*route_e2}
 rre2 me2 ne2 {routes*route_e2*w0/12}
-xlint nc1 ne2 vss coil l=29p feed={feed_lint}
+xlint nc1 ne2 vss coil l=24p feed={feed_lint}
 * A cascode base inductance of 30 pH left K at 0.74 near 64 GHz at fast_cold, so
 * the coil is a short strap between the b2 and vcas terminals
 lrvcas vcas mvcas {routes*route_vcas}
@@ -46,24 +46,24 @@ lrc2 c2 mc2 {routes*route_c2}
 rrc2 mc2 nld1 {routes*route_c2*w0/12}
 lrcc cc mcc {routes*route_cc}
 rrcc mcc nld1 {routes*route_cc*w0/12}
-xld1 nvdd nld1 vss coil l=38.5p feed={feed_ld1}
+xld1 nvdd nld1 vss coil l=37.5p feed={feed_ld1}
 
 * STAGE TWO
-* With its 11 pH return to the plane, 15.5 pH sets the stage-two gain against
+* With its 11 pH return to the plane, 16.5 pH sets the stage-two gain against
 * its slow_hot margin
 lre3 e3 me3 {routes*route_e3}
 rre3 me3 ne3 {routes*route_e3*w0/12}
 lrvss_e3 vss mvss_e3 {routes*route_vss_e3}
 rrvss_e3 mvss_e3 nvsse3 {routes*route_vss_e3*w0/12}
-xle3 ne3 nvsse3 vss coil l=15.5p feed={feed_le3}
-* with Ct the primary resonates near 66 GHz, loaded by 25 ohm from the 100 ohm load
+xle3 ne3 nvsse3 vss coil l=16.5p feed={feed_le3}
+* with Ct the primary resonates near 64.5 GHz, loaded by 25 ohm from the 100 ohm load
 lrc3 c3 mc3 {routes*route_c3}
 rrc3 mc3 nc3 {routes*route_c3*w0/12}
 lrvdd3 vdd3 mvdd3 {routes*route_vdd3}
 rrvdd3 mvdd3 nvdd3 {routes*route_vdd3*w0/12}
 lrvss_ct vss mvss_ct {routes*route_vss_ct}
 rrvss_ct mvss_ct nvssct {routes*route_vss_ct*w0/12}
-xbalun nc3 nvdd3 outp outn nvssct vss balun lp=29p k=0.75 khalf=0.6 feed={feed_balun_primary}
+xbalun nc3 nvdd3 outp outn nvssct vss balun lp=32p k=0.75 khalf=0.6 feed={feed_balun_primary}
 + feedsec={feed_balun_secondary} feedct={feed_balun_centre}
 
 * ROUTE COUPLING

@@ -69,6 +69,10 @@ def _statements(text):
     return statements
 
 
+def _tokens(statement):
+    return re.findall(r"(?:[^\s{]|\{[^}]*\})+", statement)
+
+
 def _global_statements(text):
     depth = 0
     for statement in _statements(text):
@@ -111,10 +115,9 @@ def global_parameters(text, source, parameters=None):
     """Values of the .param lines outside any subcircuit, added to parameters."""
     parameters = {} if parameters is None else parameters
     for statement in _global_statements(text):
-        keyword, _, assignments = statement.partition(" ")
-        if keyword.lower() != ".param":
+        if statement.split()[0].lower() != ".param":
             continue
-        for token in re.sub(r"\s*=\s*", "=", assignments).split():
+        for token in _tokens(re.sub(r"\s*=\s*", "=", statement))[1:]:
             key, separator, value = token.partition("=")
             if not separator or not _NAME.fullmatch(key):
                 raise SizingError(f"{source}: .param has {token!r}")
@@ -131,7 +134,7 @@ def instance_parameters(text, name, source="netlist", scope=None):
     """Parameters of one subcircuit instance, with lower-case names and values in SI.
     Braced values are resolved from scope, a dict of lower-case parameter names."""
     parameters = {}
-    for token in _statement(text, name, source).split()[1:]:
+    for token in _tokens(_statement(text, name, source))[1:]:
         key, separator, value = token.partition("=")
         if not separator:
             continue
@@ -366,32 +369,38 @@ WINDINGS = (("lg", "xlg", "l"), ("le1", "xle1", "l"), ("lint", "xlint", "l"), ("
             ("ld1", "xld1", "l"), ("le3", "xle3", "l"), ("lp", "xbalun", "lp"))
 
 
-def _includes(text, path):
-    """Files that a netlist includes, found from its own folder as ngspice does."""
-    found = []
-    for statement in _global_statements(text):
-        tokens = statement.split()
-        if tokens[0].lower() not in (".include", ".inc"):
-            continue
-        if len(tokens) != 2:
-            raise SizingError(f"{path.name}: {statement!r} is not a single include")
-        included = (path.parent / tokens[1].strip("'\"")).resolve()
-        if not included.is_file():
-            hint = ", run make layout" if LAYOUT in included.parents else ""
-            raise SizingError(f"{path.name} includes {included}, which is missing{hint}")
-        found.append(included)
-    return found
+def _included(statement, path):
+    """File named by an include line, found from the including file's folder as ngspice does."""
+    tokens = statement.split()
+    if len(tokens) != 2:
+        raise SizingError(f"{path.name}: {statement!r} is not a single include")
+    included = (path.parent / tokens[1].strip("'\"")).resolve()
+    if not included.is_file():
+        hint = ", run make layout" if LAYOUT in included.parents else ""
+        raise SizingError(f"{path.name} includes {included}, which is missing{hint}")
+    return included
 
 
 def netlist_parameters(path, text=None):
-    """Parameters seen inside the subcircuit of a netlist file: the .param lines of the
-    file and of the files it includes, overridden by the defaults on its .subckt line."""
+    """Parameters seen inside the subcircuit of a netlist file. They come from its .param
+    lines, from those of the files it includes and from the defaults on its .subckt line."""
     text = _read(path) if text is None else text
-    parameters = {}
-    for included in _includes(text, path):
-        global_parameters(included.read_text(), included.name, parameters)
-    global_parameters(text, path.name, parameters)
-    parameters.update(instance_parameters(text, ".subckt", path.name, parameters))
+    parameters, depth = {}, 0
+    for statement in _statements(text):
+        keyword = statement.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1:
+                parameters.update(instance_parameters(statement, ".subckt", path.name, parameters))
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth > 1:
+            continue
+        elif keyword in (".include", ".inc"):
+            included = _included(statement, path)
+            global_parameters(included.read_text(), included.name, parameters)
+        elif keyword == ".param":
+            global_parameters(statement, path.name, parameters)
     return parameters
 
 
@@ -467,7 +476,9 @@ def parse_bias_log(stdout, stderr):
 
 def netlist_currents(run_folder=BUILD / "run"):
     run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / ".spiceinit").write_text(tables.spiceinit())
+    # The coils carry only the route couplings that the layout keeps, and ngspice notes each
+    # incomplete set of couplings on stderr. Level 1 still reports one that is not positive definite.
+    (run_folder / ".spiceinit").write_text(tables.spiceinit() + "option indverbosity=1\n")
     result = subprocess.run(["ngspice", "-b", str(ROOT / "sizing" / "bias_op.sp")], cwd=run_folder,
                             env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True,
                             timeout=300)

@@ -56,3 +56,20 @@ def test_benches_build_the_top_level_from_the_same_lines(bench):
 def test_missing_subcircuit_raises():
     with pytest.raises(ValueError):
         subckt_lines(ROOT / "netlist" / "lna.sp", "no_such_block")
+
+
+def test_every_amplifier_bench_passes_the_route_scale():
+    # The rows across the route error set routes on the bench, so a deck that
+    # leaves it off its top level would run at the computed routes alone.
+    checked = 0
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = [line.split() for line in deck.read_text().splitlines()]
+        if not any(words[:1] == [".param"] and words[1].startswith("routes=") for words in lines):
+            assert not any(words and words[0].startswith("x") and words[-1] in ("lna", "coils", "reference")
+                           for words in lines), deck.name
+            continue
+        for words in lines:
+            if words and words[0].startswith("x") and any(w in ("lna", "coils", "reference") for w in words):
+                assert words[-1] == "routes={routes}", (deck.name, words)
+                checked += 1
+    assert checked >= 12

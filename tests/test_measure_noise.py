@@ -104,7 +104,7 @@ def test_worst_in_band_needs_coverage():
 # NOISE BENCH WITH A RESISTIVE DUT
 
 PAD_DUT = """
-.subckt lna rfin outp outn tx te det detref vdd vss
+.subckt lna rfin outp outn tx te det detref vdd vss routes=1
 r1 rfin mid 16.6666666667
 r2 mid vss 66.6666666667
 r3 mid outp 16.6666666667

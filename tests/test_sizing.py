@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -11,7 +12,9 @@ import tables  # noqa: E402
 from size import SizingError  # noqa: E402
 from tables import SweepError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
+ROUTES = ROOT / "build" / "layout" / "routes.sp"
 KT0 = tables.K_BOLTZMANN * tables.T_REFERENCE
 CMIM = (1.5e-15, 4e-17)
 
@@ -310,6 +313,108 @@ def test_element_value():
         size.element_value("lfeeda a na 6q\n", "lfeeda")
 
 
+@pytest.mark.parametrize("text, value", [
+    ("3.92p", 3.92e-12),
+    ("{feed_lg}", 4e-12),
+    ("{routes*route_x}", 6e-12),
+    ("{ Routes * ROUTE_X }", 6e-12),
+    ("{2*3.14159265*60.5e9}", 2 * 3.14159265 * 60.5e9),
+])
+def test_parameter_value(text, value):
+    parameters = {"routes": 2.0, "route_x": 3e-12, "feed_lg": 4e-12}
+    assert size.parameter_value(text, parameters) == approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["{route_y}", "{routes+route_x}", "{routes**route_x}", "{}",
+                                  "{route_x", "route_x"])
+def test_parameter_value_refuses_unknown_or_garbled(text):
+    with pytest.raises(SizingError):
+        size.parameter_value(text, {"routes": 2.0, "route_x": 3e-12})
+
+
+@pytest.mark.parametrize("text", [
+    ".param feed_lg=3.9x2p\n",
+    ".param feed_lg=\n",
+    ".param feed_lg=nan\n",
+    ".param feed_lg\n",
+    ".param feed_lg=3.92p\n.param feed_lg=3.92p\n",
+])
+def test_global_parameters_refuse_garbled(text):
+    with pytest.raises(SizingError):
+        size.global_parameters(text, "routes.sp")
+
+
+# DRAWN COILS
+
+FEEDS = {"lg": "feed_lg", "le1": "feed_le1", "lint": "feed_lint", "lb2": "feed_lb2",
+         "ld1": "feed_ld1", "le3": "feed_le3", "lp": "feed_balun_primary"}
+
+
+def drawn_case(folder):
+    """Copy of the sizing case with its coils in the drawn form."""
+    shutil.copytree(CASES, folder)
+    shutil.copy(CASES / "drawn" / "coils.sp", folder / "netlist" / "coils.sp")
+    return folder
+
+
+def test_coil_values_of_the_netlist_are_the_drawn_ones():
+    if not ROUTES.is_file():
+        pytest.fail(f"{ROUTES} is missing, run make layout")
+    drawn = {name: size.spice_number(value) for name, value in
+             re.findall(r"^\.param (\w+)=(\S+)$", ROUTES.read_text(), re.M)}
+    values = size.coil_values(ROOT / "netlist" / "coils.sp")
+    assert values["feeds"] == approx({key: drawn[name] for key, name in FEEDS.items()})
+    assert all(values[key] > 0 for key in FEEDS)
+    assert 0 < values["k"] < 1
+
+
+def test_coil_values_known_answer():
+    path = CASES / "drawn" / "coils.sp"
+    values = size.coil_values(path)
+    assert values == {
+        "lg": approx(200e-12), "le1": approx(40e-12), "lint": approx(10e-12),
+        "lb2": approx(20e-12), "ld1": approx(50e-12), "le3": approx(8e-12), "lp": approx(70e-12),
+        "k": approx(0.8),
+        "feeds": approx({"lg": 4e-12, "le1": 2e-12, "lint": 3e-12, "lb2": 0.0, "ld1": 2.5e-12,
+                         "le3": 1.5e-12, "lp": 3.5e-12}),
+    }
+    parameters = size.netlist_parameters(path)
+    assert parameters["routes"] == 1.0
+    assert size.instance_parameter(path.read_text(), "xre1", "l", "coils.sp", parameters) == approx(
+        3.5e-12)
+    assert size.instance_parameters(path.read_text(), "xbalun", "coils.sp", parameters) == approx(
+        {"lp": 70e-12, "k": 0.8, "khalf": 0.6, "feed": 3.5e-12, "feedsec": 9e-12, "feedct": 14e-12})
+
+
+@pytest.mark.parametrize("path, old, new, message", [
+    ("netlist/coils.sp", "feed={feed_lint}", "feed={feed_lnt}", "no .param gives feed_lnt"),
+    ("netlist/coils.sp", "feed={feed_lint}", "", "xlint has no feed"),
+    ("layout/routes.sp", ".param feed_lg=4p", ".param feed_lg=4x", "feed_lg"),
+    ("layout/routes.sp", ".param route_b1=7p", ".param route_b1=7pp", "route_b1"),
+    ("layout/routes.sp", ".param feed_balun_primary=3.5p", "", "feed_balun_primary"),
+])
+def test_coil_values_refuse_missing_or_garbled_parameters(tmp_path, path, old, new, message):
+    case = drawn_case(tmp_path / "cases")
+    target = case / path
+    text = target.read_text()
+    assert old in text
+    target.write_text(text.replace(old, new))
+    with pytest.raises(SizingError, match=re.escape(message)):
+        size.coil_values(case / "netlist" / "coils.sp")
+
+
+def test_coil_values_refuse_a_missing_routes_file(tmp_path):
+    case = drawn_case(tmp_path / "cases")
+    (case / "layout" / "routes.sp").unlink()
+    with pytest.raises(SizingError, match="routes.sp, which is missing"):
+        size.coil_values(case / "netlist" / "coils.sp")
+
+
+def test_coil_values_refuse_coils_without_drawn_feeds():
+    with pytest.raises(SizingError, match="xlg has no feed"):
+        size.coil_values(CASES / "netlist" / "coils.sp")
+
+
 # KIT
 
 def test_cmim_capacitance_and_side():
@@ -480,8 +585,9 @@ def test_cascode_nx_out_of_range_raises(current):
 
 # NETLIST
 
-def test_netlist_values_from_case():
-    values = size.netlist_values(CASES / "netlist", CASES / "benches", CMIM)
+def test_netlist_values_from_case(tmp_path):
+    case = drawn_case(tmp_path / "cases")
+    values = size.netlist_values(case / "netlist", case / "benches", CMIM)
     assert values["lg"] == approx(200e-12)
     assert values["le1"] == approx(40e-12)
     assert values["le3"] == approx(8e-12)
@@ -491,8 +597,8 @@ def test_netlist_values_from_case():
     assert values["cc"] == approx(217.92e-15)
     assert values["detector_coupling"] == approx(13.98e-15)
     assert (values["q1_nx"], values["q2_nx"], values["q3_nx"]) == (6, [7, 7], [3, 3])
-    assert values["coil_feed"] == approx(10e-12)
-    assert values["balun_feed"] == approx(12e-12)
+    assert values["feeds"]["lg"] == approx(4e-12)
+    assert values["feeds"]["lp"] == approx(3.5e-12)
     assert values["ct"] == approx(size.cmim_capacitance(6e-6, 6e-6, CMIM))
     assert (values["pad"], values["load"]) == approx((25e-15, 15e-15))
 
@@ -502,14 +608,13 @@ def test_netlist_values_from_case():
     ("netlist/coils.sp", "l=50p", "l=5O"),
     ("netlist/stage1.sp", "xq2b c2 b2 e2 vss npn13G2 Nx=7", ""),
     ("netlist/stage2.sp", "w=12u", "w={wcc}"),
-    ("netlist/coil.sp", "feed=5p", "feed=5q"),
-    ("netlist/balun.sp", "feed=6p", ""),
+    ("layout/routes.sp", "feed_le3=1.5p", "feed_le3=1.5q"),
     ("netlist/stage2.sp", "xct c3 vdd3 cap_cmim w=6u l=6u", ""),
     ("netlist/detector.sp", "xcdn outn bn cap_cmim w=3u", "xcdn outn bn cap_cmim w=4u"),
     ("benches/sparams.sp", "cloadn outn 0 15f", "cloadn outn 0 20f"),
 ])
 def test_netlist_values_refuse_missing_or_garbled(tmp_path, path, old, new):
-    shutil.copytree(CASES, tmp_path / "cases")
+    drawn_case(tmp_path / "cases")
     target = tmp_path / "cases" / path
     text = target.read_text()
     assert old in text
@@ -519,7 +624,7 @@ def test_netlist_values_refuse_missing_or_garbled(tmp_path, path, old, new):
 
 
 def test_netlist_values_refuse_missing_file(tmp_path):
-    shutil.copytree(CASES, tmp_path / "cases")
+    drawn_case(tmp_path / "cases")
     (tmp_path / "cases" / "netlist" / "detector.sp").unlink()
     with pytest.raises(SizingError, match="missing"):
         size.netlist_values(tmp_path / "cases" / "netlist", tmp_path / "cases" / "benches", CMIM)
@@ -602,8 +707,9 @@ def test_first_cut_composes_the_hand_formulas():
     assert cut["lp"] == approx(1 / (w64 ** 2 * (24e-15 + 4 * (20e-15 + detector) / 2 + 50e-15)))
 
 
-def test_report_shows_both_columns():
-    netlist = size.netlist_values(CASES / "netlist", CASES / "benches", CMIM)
+def test_report_shows_both_columns(tmp_path):
+    case = drawn_case(tmp_path / "cases")
+    netlist = size.netlist_values(case / "netlist", case / "benches", CMIM)
     records = design_records()
     cut = size.first_cut(records, netlist)
     figures = size.netlist_figures(records, netlist, 1.8, 5.0)
@@ -611,7 +717,9 @@ def test_report_shows_both_columns():
     lines = {line.split()[0] + " " + line.split()[1]: line for line in text.splitlines()
              if len(line.split()) > 3}
     assert lines["quantity unit"].split()[2:4] == ["derived", "netlist"]
-    # coil values are l less the case's 10 pH of feeds
-    assert lines["Lg pH"].split()[2:4] == [f"{(cut['lg'] - 10e-12) * 1e12:.1f}", "200.0"]
+    # coil values are l less the case's drawn feeds, 4 pH at each end of Lg
+    assert lines["Lg pH"].split()[2:4] == [f"{(cut['lg'] - 8e-12) * 1e12:.1f}", "200.0"]
+    assert lines["balun lp"].split()[3:5] == [f"{(cut['lp'] - 7e-12) * 1e12:.1f}", "70.0"]
+    assert "Lg 8.0, Le1 4.0," in text
     assert lines["I1 mA"].split()[2:4] == ["2.40", "1.80"]
     assert lines["Q2 Nx"].split()[2:7] == ["2", "x", "5", "2", "x"]
