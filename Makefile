@@ -8,7 +8,7 @@ RUNS := build/signoff
 # numpy would start a thread for every core on import
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test model typical plots touchstone sizing layout floorplan detector stages drift breakdown compression crossings detector-k coupler-table cputime clean
+.PHONY: setup test model typical plots touchstone sizing layout floorplan detector stages drift breakdown compression crossings detector-k coupler-table cputime retune em-route clean
 
 # SET-UP
 setup: .venv/done
@@ -106,6 +106,30 @@ detector-k: setup layout
 coupler-table: setup layout
 	-$(SIGNOFF) sim signoff/lna.toml loopback --corner tt --samples 0
 	$(PYTHON) benches/loopback.py --table $(RUNS)/lna.sim.loopback/spec/loopback/tt data/coupler_table.csv
+
+# COIL RE-CENTRE, OUTSIDE CI
+# Replays the sparams, noise and stage runs with other windings, at both ends of the
+# route error. The best point is rounded into netlist/coils.sp by hand.
+RETUNE := $(RUNS)/retune
+retune: setup layout
+	$(SIGNOFF) sim signoff/lna.toml sparams --corner $(CORNERS) --samples 0 -j 4 --at routes=0.7,1,1.4 --out $(RETUNE)/sparams
+	$(SIGNOFF) sim signoff/lna.toml noise --corner slow_hot --samples 0 --at routes=0.7,1,1.4 --out $(RETUNE)/noise
+	$(SIGNOFF) sim signoff/lna.toml stage1 stage2 --corner tt --samples 0 --out $(RETUNE)/stages
+	rm -rf build/retune
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/retune.py $(RETUNE)/sparams/spice/.spiceinit \
+		$(RETUNE)/sparams/spec $(RETUNE)/noise/spec $(RETUNE)/stages/spec --points 110
+
+# EM SOLVE OF ONE TERMINAL PAIR, OUTSIDE CI
+# The Lg terminal columns, their feed and a short across the coil ends, solved with
+# EMerge against the closed form of the routes. EMerge pins a numpy below the
+# project's, so it has a venv of its own. About 12 minutes and 9 GB on 4 threads.
+.venv-em/done: requirements-em.txt
+	python3 -m venv .venv-em
+	.venv-em/bin/pip install --quiet --disable-pip-version-check -r requirements-em.txt
+	touch $@
+
+em-route: .venv-em/done
+	.venv-em/bin/python layout/em_route.py build/em_route
 
 cputime: setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2 breakdown model compression

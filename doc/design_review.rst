@@ -315,5 +315,81 @@ extracted core.
        (partial self-inductance over the Metal1 ground) and writes
        ``build/layout/routes.sp``, which ``netlist/coils.sp`` reads.
      - Project row ``stability_routes`` (K at fast_cold with every route
-       raised by half, 2.77), ``tests/test_inductance.py`` (known answers),
+       raised by half, 3.99), ``tests/test_inductance.py`` (known answers),
        and the cascode base raised by half in ``doc/notes.rst``.
+
+Review of the core redrawn for its coils
+----------------------------------------
+
+The core redrawn for its coils was read again, with its route table and
+generated route file, the coils netlist, the new rows and faults, and a clean
+CI run. Findings F1 to F7 came from it. F1 to F3 and F6 concern the core
+routes and are covered below. F4 (the test window at stated test
+conditions), F5 (overdrive) and F7 (the balun's coupling) are not addressed
+yet and have no row here. The runs named below are on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Each coil's two terminal columns, 4 to 9 um apart with opposite
+       currents, were summed as independent bars, so the Lg loop was about
+       a third high and Le1, Le3 and the cascode base a quarter.
+     - serious
+     - Every recorded bar carries the sense of its current. The mutual of
+       every two parallel bars, less the mutual with the image under the
+       return plane, adds within a route and couples two routes by a k
+       between their inductors in ``netlist/coils.sp``. Every pair with k
+       of at least 0.01 is carried, and the route file states what each
+       coil's pair mutual takes off its loop (3.6 pH of 12.4 pH for Lg).
+       The coils were re-centred on the corrected routes.
+     - ``tests/test_inductance.py`` (the mutual of unequal, offset parallel
+       filaments against a numerical Neumann integral),
+       ``tests/test_layout_routes.py`` (signs, images, the loop of each
+       terminal pair, every coupling on a route inductor, a matrix that is
+       not positive definite), and the locked rows.
+   * - F2
+     - The rows held only at the computed routes, and four benches did not
+       pass ``routes`` to the top level.
+     - serious
+     - Every amplifier bench passes ``routes``. Project rows hold gain
+       (slow_hot), ripple and S11 (slow_hot and fast_cold) and noise figure
+       (slow_hot) with every route at 0.7 and 1.4 times its computed value.
+       An EM solve of the Lg terminal pair with its feed reads 1.03 times
+       the closed form at 60.5 GHz, and 0.875 times with lossless metal,
+       so the window holds the error with room.
+     - Rows ``gain_routes``, ``ripple_routes``, ``s11_routes`` and
+       ``nf_routes``; ``tests/test_bench_netlists.py`` (every bench that
+       builds the top level passes ``routes``); ``make em-route``, recorded
+       in ``doc/notes.rst``.
+   * - F3
+     - Routes were recorded by declaration, so a path drawn without its
+       record was invisible.
+     - serious
+     - ``layout/route_trace.py`` traces the drawn GDS with KLayout's netlist
+       extraction and checks that every recorded bar lies on metal of its
+       own layer and net, and that every RF net's routing metal outside the
+       devices is covered by its bars, with the exceptions named by rule.
+       Its first trace found five unrecorded stretches (the Q3 collector
+       drop onto ``Ct``, the Q3 base join, the ``outp`` and ``outn``
+       columns), which are recorded now, and the Q2 base join was recorded
+       with them.
+     - ``tests/test_route_trace.py``, with the planted
+       ``tests/faults/unrecorded_jog.patch`` applied to a copy, a bar moved
+       off its metal and a missing label, each of which must be found.
+   * - F6
+     - ``make sizing`` stopped on the coil feeds once they became
+       parameters.
+     - minor
+     - The sizing script resolves the parameters of ``netlist/coils.sp``
+       from the files that it includes, and takes the drawn feeds.
+     - ``tests/test_sizing.py`` runs the reader on the coils netlist and
+       the generated route file, on a known case, and on missing and
+       garbled parameters; ``make sizing`` ran to its end.
+

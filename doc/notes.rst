@@ -18,23 +18,24 @@ from the first cut in these places:
 * Q1 runs at 0.62 mA per Nx, above the 85 C noise optimum of 0.29 mA per Nx.
   The cost is about 0.1 dB of NFmin at 60.5 GHz, and the higher current keeps
   stage-one gain at slow_hot, which sets the gain and noise margins there.
-* The stage currents at tt are 4.84 mA and 5.72 mA (``bias``, emitter
+* The stage currents at tt are 4.83 mA and 5.72 mA (``bias``, emitter
   currents in Le1 and Le3, datasheet run on the extracted core). Power at tt
-  is 17.98 mW against 20 mW.
-* Ld1 is 38.5 pH against the 84 pH that resonates c2 alone at 57 GHz,
+  is 17.95 mW against 20 mW.
+* Ld1 is 37.5 pH against the 84 pH that resonates c2 alone at 57 GHz,
   because ``Rd1``, Q3's Miller capacitance and the core wiring all pull the
   tank down.
-* The cascode base inductance is 12.9 pH in all: a 2 pH strap between the
-  ``vcas`` and ``b2`` terminals and 10.9 pH of core route.
+* The cascode base inductance is 11.2 pH in all: a 2 pH strap between the
+  ``vcas`` and ``b2`` terminals and 11.5 pH of core route, less 2.3 pH of
+  mutual between the two terminal columns.
 
 Stagger tuning
 --------------
 
-Stage one's load is Ld1 (38.5 pH) with ``Rd1`` (rppd, 2 um by 5.9 um) across
+Stage one's load is Ld1 (37.5 pH) with ``Rd1`` (rppd, 2 um by 5.9 um) across
 it, and peaks at 58.5 GHz in the assembled amplifier at tt. The balun primary
-(29 pH, with 3.8 pH of feed at each end and the ``c3`` and ``vdd3`` routes) is
+(32 pH, with 3.7 pH of feed at each end and the ``c3`` and ``vdd3`` routes) is
 resonated by ``Ct`` (cap_cmim, 7.4 um square) at the ``c3`` and ``vdd3``
-terminals and peaks at 66.5 GHz. Both figures are from the datasheet run and
+terminals and peaks at 64.5 GHz. Both figures are from the datasheet run and
 ``signoff run signoff/lna.toml`` on the extracted core (rows
 ``stage1_resonance`` and ``balun_resonance``). The stage benches inject a
 current at ``c2`` or ``c3`` of the whole amplifier, so stage two with its
@@ -101,6 +102,51 @@ went to the noise figure at slow_hot (5.47 dB against 5.55 dB before the
 redraw) and to S11 at fast_cold (-9.72 dB against -9.70 dB). The gain at
 slow_hot fell from 12.93 dB to 12.74 dB (datasheet run).
 
+**Re-centre on the corrected routes.** With the pair mutuals and the route
+couplings in, the coils as signed off gave a gain of 12.92 dB at slow_hot, a
+ripple of 2.11 dB and an S11 of -10.03 dB at fast_cold (``sparams`` at the
+four corners, extracted core). At the ends of the route error the ripple
+reached 2.71 dB (slow_hot, every route at 1.4 times) and 2.69 dB (fast_cold,
+0.7 times), and S11 -8.83 dB (slow_hot, 1.4 times). Lower routes move both
+tanks up and higher ones move them down, and the fast and slow corners carry
+each further, so the coils were re-centred on both ends at once.
+
+``make retune`` (``tools/retune.py``) replays the run folders of ``sparams`` at
+the four corners and ``noise`` at slow_hot, each at routes of 0.7, 1.0 and
+1.4, and the two stage benches at tt, with other windings, and runs a
+Nelder-Mead search over Lg, Le1, Lint, Ld1, Le3 and the primary (110 points,
+5 s a point on 6 threads). Each point scores the worst ripple, plus four
+times every amount by which a gain falls below 12.5 dB, an S11 rises above
+-9.5 dB, a noise figure rises above 5.6 dB or a resonance at tt leaves 55.5
+to 58.5 GHz (stage one) or 63.5 to 67.5 GHz (balun). The best point (Lg
+165.3, Le1 24.0, Lint 22.8, Ld1 37.1, Le3 16.5 and a 32.3 pH primary) scored
+2.30 dB. It was rounded to Lg 165, Le1 24, Lint 24, Ld1 37.5, Le3 16.5 and a
+32 pH primary, which ``netlist/coils.sp`` holds. Lint went to 24 pH because
+the floor plan found no room for Lg with Le1 at 24 pH and Lint at 23 pH, and
+Ld1 to 37.5 pH to keep stage one at 58.5 GHz rather than 58.75 GHz, against
+its 59 GHz limit, for 0.07 dB more ripple. The feeds follow the windings, so
+the route file was written again from them.
+
+The rows at both ends of the route error, from the datasheet run on the
+extracted core (the project rows ``gain_routes``, ``ripple_routes``,
+``s11_routes`` and ``nf_routes`` hold the binding corners):
+
+=================== ====== ========= ========= =========
+Row, routes at      Corner 0.7       1.0       1.4
+=================== ====== ========= ========= =========
+Gain, lowest (dB)   sh     12.67     12.69     12.68
+Ripple (dB)         sh     1.38      1.86      2.37
+Ripple (dB)         fc     2.21      1.73      1.08
+S11, highest (dB)   sh     -11.87    -10.92    -9.46
+S11, highest (dB)   fc     -9.79     -9.65     -9.42
+NF, highest (dB)    sh     5.57      5.53      5.55
+=================== ====== ========= ========= =========
+
+Here sh is slow_hot and fc fast_cold. The re-centre also brought the loading
+by the disabled test blocks at fast_cold from 0.24 to 0.10 dB, because the
+input match sits where ``Mterm``'s off capacitance moves it less (``testoff``
+at fast_cold on a copy with the old windings and the route couplings).
+
 Coil and balun models
 ---------------------
 
@@ -112,17 +158,31 @@ about w0 C X, so the inductor itself is made that much better.
 12 within 1.5 percent for windings from 10 pH to 182 pH.
 
 Magic extracts no inductance, so every picohenry of RF wiring comes from the
-drawing. ``make layout`` writes ``build/layout/routes.sp``, which
-``netlist/coils.sp`` reads, and nothing in it is typed in:
+drawing. ``make layout`` writes ``build/layout/routes.sp`` and
+``build/layout/route_coupling.sp``, which ``netlist/coils.sp`` reads, and
+nothing in them is typed in. The bookkeeping is in ``layout/routes.py``:
 
 * Each route is the core wiring from a coil terminal to its devices, summed
-  over the bars that ``layout/lna_core.py`` draws for that net. A bar counts
-  as its partial self-inductance less its mutual inductance with its image
-  under the Metal1 ground (``layout/inductance.py``, after Grover,
-  "Inductance Calculations: Working Formulas and Tables"). Metal1 is taken
-  as the return because no plane lies under the RF wiring, so the figures are
-  on the high side. The bus from each half of a pair to the pair's centre
-  counts at half, the two halves being in parallel.
+  over the bars that ``layout/lna_core.py`` draws and records for that net.
+  A bar counts as its partial self-inductance less its mutual inductance
+  with its image under the Metal1 ground (``layout/inductance.py``, after
+  Grover, "Inductance Calculations: Working Formulas and Tables"). Metal1 is
+  taken as the return because no plane lies under the RF wiring, so the
+  figures are on the high side. The bus from each half of a pair to the
+  pair's centre counts at half, the two halves being in parallel.
+* Every bar is recorded with the sense of the current that flows from its
+  devices out to its terminal. Two parallel bars couple by the mutual of two
+  filaments of any length and offset (Grover), less the mutual with the
+  other's image. Within one route these mutuals add to its inductance.
+  Between two routes they become a coupling factor k between the two route
+  inductors of ``netlist/coils.sp``, each dotted at its terminal, so the two
+  ends of a coil, whose currents run in opposite senses, lose twice their
+  mutual from the loop. Every pair of routes with k of at least 0.01 is
+  carried (31 pairs), not only the two ends of each coil. The largest left
+  out is k 0.0100 (``b2`` and ``e1``). Halves in parallel and bars at right
+  angles are given no mutual.
+* The writer checks that the routes' inductance matrix is positive
+  definite, because a set of k that is not would make energy.
 * Each feed is a go-and-return pair outside the core, from the floor plan
   that the same script draws (``make floorplan``, ``doc/plots/floorplan.png``).
   Each coil is a square TopMetal2 outline sized by the modified Wheeler
@@ -130,50 +190,147 @@ drawing. ``make layout`` writes ``build/layout/routes.sp``, which
   Planar Spiral Inductances"), placed over its two terminals with 10 um
   between outlines. Half of each pair's loop inductance sits at each end of
   the coil.
-* Each route is a series L with the Q of 12 (``netlist/route.sp``), so the
-  whole of every coil path keeps the Q of the specification.
+* Each route is a series L with the Q of 12, so the whole of every coil
+  path keeps the Q of the specification. ``routes`` on the ``coils``
+  subcircuit scales every route and leaves the couplings as they are.
 
-The values of the present tree (``make layout``):
+The values of the present tree (``make layout``). The last column is what
+the mutual of the coil's other end takes off the loop, which the route file
+states for each coil:
 
-========= =========================================== ============
-Net       Drawn route                                 L (pH)
-========= =========================================== ============
-g1        3.9 um Metal5, 10.5 um TopMetal2            4.79
+========= =========================================== ======== ===========
+Net       Drawn route                                 L (pH)   Pair mutual
+                                                               off the
+                                                               loop (pH)
+========= =========================================== ======== ===========
+g1        3.9 um Metal5, 10.5 um TopMetal2            4.79     3.59 with
+                                                               ``b1``
 b1        12.2 um TopMetal2, 8.9 um Metal2 strap      7.58
-e1        10.5 um TopMetal2                           3.60
+e1        10.5 um TopMetal2                           3.60     4.51 with
+                                                               ``vss``
 vss, Le1  23.8 um TopMetal2 down to the plane         10.97
-c1        15.2 um TopMetal1 bus, 6.3 um TopMetal2     7.85
+c1        15.2 um TopMetal1 bus, 6.3 um TopMetal2     7.85     1.36 with
+                                                               ``e2``
 e2        22.2 um Metal4 and Metal5 bus, 10.5 um TM2  14.35
-vcas      15.2 um TopMetal2                           5.93
-b2        12.7 um TopMetal2                           4.92
-vdd       17.0 um TopMetal2, 4 um wide                6.16
+vcas      15.2 um TopMetal2                           5.93     2.31 with
+                                                               ``b2``
+b2        12.7 um TopMetal2, Q2 base join             5.59
+vdd       17.0 um TopMetal2, 4 um wide                6.16     0.77 with
+                                                               ``c2``,
+                                                               0.80 with
+                                                               ``cc``
 c2        Q2 bus, stub and 25.1 um TopMetal1 feed     13.73
-cc        5.8 um TopMetal2, 23.9 um Metal5 strap      9.86
-e3        10.5 um TopMetal2, 3.4 um wide              3.35
+cc        5.8 um TopMetal2, 23.9 um Metal5 strap, Q3  10.53
+          base join
+e3        10.5 um TopMetal2, 3.4 um wide              3.35     4.21 with
+                                                               ``vss``
 vss, Le3  23.8 um TopMetal2 down to the plane         10.97
-c3        7.3 um TopMetal2 on Ct's top plate          2.28
+c3        7.3 um TopMetal2 on Ct's top plate          2.28     0.25 with
+                                                               ``vdd3``
 vdd3      3.5 um Metal5 riser, 9.2 um TopMetal1       4.19
 vss, ct   14.0 um TopMetal2 down to the plane         5.34
-========= =========================================== ============
+========= =========================================== ======== ===========
 
-The feeds are 7.8 pH for Lg, 4.1 pH each for Le1, Ld1 and Le3, 6.4 pH for
-Lint, 7.6 pH for the primary, 18.9 pH for the secondary and 13.9 pH for the
+The pair mutual takes 29 percent off the Lg loop (12.37 to 8.77 pH), 31
+percent off Le1's, 20 percent off the cascode base's and 29 percent off
+Le3's. The routes of different coils couple too where their columns stand
+side by side: ``b1`` with the ``vss`` column of Le1 at k 0.28, ``g1`` with
+it at 0.16, and ``b1`` with ``e1`` at 0.15. These are carried as well.
+
+The feeds are 8.0 pH for Lg, 4.1 pH each for Le1, Ld1 and Le3, 6.7 pH for
+Lint, 7.4 pH for the primary, 18.0 pH for the secondary and 13.3 pH for the
 centre tap. Lb2 is a 2 pH strap across its two terminals with no feed.
 
-Two routes are not where a series element can hold them, and are handled as
-follows:
+Three stretches of drawn RF metal are recorded but not carried, and the
+route file says so with the reason:
 
-* The Q3 collector bus from the centre of the pair to ``Ct`` (7.7 pH) is in
-  series with the collector current and outside the tank loop, which closes
-  at ``Ct`` on the terminals, so it is written in the route file as a comment
-  and not carried.
-* The wiring on both sides of ``Cc`` (Q3's base feed among it) is carried by
-  giving ``Cc``'s top plate its own terminal ``cc`` beside ``c2``, joined to
-  ``c2`` at the end of Ld1 outside the core. The route ``cc`` is then the
-  whole series branch from the terminal to Q3's bases.
+* The Q3 collector bus from the centre of the pair to ``Ct``, with the
+  TopMetal1 drop onto ``Ct``'s top plate (9.3 pH), is in series with the
+  collector current and outside the tank loop, which closes at ``Ct`` on
+  the terminals.
+* The ``outp`` and ``outn`` columns above the detector couplers (1.4 pH
+  each) carry the coupler current only.
 
-Via stacks are not counted, and neither is the mutual inductance between
-bars of one route, which is zero for the right angles that the script draws.
+The wiring on both sides of ``Cc`` (Q3's base feed among it) is carried by
+giving ``Cc``'s top plate its own terminal ``cc`` beside ``c2``, joined to
+``c2`` at the end of Ld1 outside the core. The route ``cc`` is then the
+whole series branch from the terminal to Q3's bases. Via stacks are not
+counted.
+
+**Routes against the drawing.** A route enters the sum only through the
+record beside the code that draws it, so ``tests/test_route_trace.py``
+checks the records against the drawn GDS (``layout/route_trace.py``). It
+traces ``lna_core`` with KLayout's netlist extraction, Metal1 to TopMetal2
+through their vias, names each net by its TopMetal2 label, and checks both
+ways:
+
+* every recorded bar lies wholly on metal of its own layer and of its own
+  net, except the ``cc`` route's Metal5 and Metal2 bars, which lie across
+  ``Cc`` on the Q3 base net, where that route means them to be;
+* every RF net's metal on Metal4 to TopMetal2, and on Metal2 and Metal3 where
+  one of its routes runs, outside the device cells, is covered by its
+  recorded bars. The exceptions are rules with a reason each, in
+  ``route_trace.RULES``: the vss plane (only the three ground columns are
+  routes), the metal around a cut array, 2 um next to a cmim plate, the
+  corner square of a bend, the mirror half of a bar counted for two halves,
+  the supply wiring below the decoupling on which ``vdd``, ``vcas`` and
+  ``vdd3`` land, and the ``vdd3`` DC drop.
+
+A check that can't run (an unreadable GDS, a missing label, an empty
+extraction) raises. The test also plants ``tests/faults/unrecorded_jog.patch``
+on a copy of ``layout/`` (an unrecorded TopMetal2 detour on ``e3``), moves a
+recorded bar 10 um off its metal in memory, and removes a terminal label, and
+each must be found. The first trace of the present core found five stretches
+of RF metal with no bar:
+
+* the TopMetal1 drop from the Q3 collector feed onto ``Ct`` and its join
+  into the plate, now recorded and not carried, with the collector bus;
+* the Metal2 join of the Q3 bases on both halves, now part of the ``cc``
+  route (``route_cc`` rose from 9.86 to 10.53 pH);
+* the ``outp`` and ``outn`` columns above the couplers, now recorded and not
+  carried.
+
+The Metal2 join of the Q2 bases serves ``b2`` in the same way. It was not
+checked, because ``b2`` had no Metal2 bar, and it is now recorded as well
+(``route_b2`` rose from 4.92 to 5.59 pH).
+
+**EM check of one terminal pair.** ``make em-route`` (``layout/em_route.py``)
+solves the Lg loop with EMerge, a finite-element solver: the ``g1`` and ``b1``
+TopMetal2 columns from where their recorded bars start, the feed pair of the
+floor plan out to the coil's ends, and a 2 um TopMetal2 short across the
+ends in place of the coil. The geometry is taken from the layout script and
+the floor plan at run time. TopMetal2 is a surface impedance of 3e7 S/m, in
+SiO2 (relative permittivity 4.1) over 30 um of 20 ohm cm silicon, inside PEC
+walls 20 um from the metal, with a 5 ohm lumped port across the bottoms of
+the two columns. The closed form of the same structure is the two columns'
+loop with their mutual (4.83 pH), the feed (8.04 pH) and the short
+(1.00 pH), 13.87 pH in all, or 13.90 pH with no return plane.
+
+=========================== ======== ======== ======== ======== ========
+Case, L in pH               20 GHz   40 GHz   60.5 GHz 80 GHz   100 GHz
+=========================== ======== ======== ======== ======== ========
+as drawn, 0.5 um mesh       15.75    14.75    14.31    14.07    13.91
+as drawn, 0.7 um mesh       15.73    14.73    14.29    14.04    13.89
+PEC plate at Metal1         15.71    14.72    14.28    14.04    13.88
+as drawn, PEC metal         12.11    12.12    12.14    12.16    12.18
+=========================== ======== ======== ======== ======== ========
+
+At 60.5 GHz the solve as drawn reads 1.03 times the closed form, and 0.875
+times with lossless metal, which leaves out the metal's internal inductance.
+The Q of the loop is 7.2 there. The mesh moved the inductance by 0.15
+percent from 0.7 to 0.5 um elements, a 0.4 um run by a further 0.12
+percent, and walls 35 um out by 0.2 percent. The plate under the core
+changed it by 0.2 percent, so for a pair this tight the return plane that
+the closed form assumes hardly matters. The ratio near 1 is partly a
+cancellation: the split into columns, feed and short leaves out about
+2.35 pH of mutual between the parts, and the port closes the loop over a
+2.6 um piece that no closed form holds (about 0.7 pH by Grover). The run
+took 12 minutes and 8.6 GB on 4 threads (tree of the re-centred coils).
+
+We take the closed form's error on a route as within 13 percent (the
+lossless case) and hold the rows at 0.7 and 1.4 times the computed routes,
+which covers it with room for the routes that no solve has checked. Only this one pair was solved, and below 40 GHz the
+surface impedance limits the figures.
 
 **Balun feed raised by 5 pH** (on the core as signed off before it was
 redrawn for its coils). The route on the primary was raised from
@@ -445,6 +602,33 @@ Each entry gives what was seen, its cause and the fix.
   folder as it loads. The layout script now gives the library a temporary
   folder of its own.
 
+* **Route terminal pairs counted as independent bars.** Each coil's two
+  terminal columns were summed as two routes with no mutual, while the feeds
+  outside the core were go-and-return pairs, so the Lg loop was counted at
+  12.4 pH for 8.8 pH, and Le1, Le3 and the cascode base 20 to 31 percent
+  high. Every bar now carries the sense of its current, and the mutual of
+  every two parallel bars is in the routes and their couplings.
+* **Routes recorded by declaration.** The first trace of the drawn GDS
+  against the records found five stretches of RF metal with no bar: the Q3
+  collector drop onto ``Ct``, the Q3 base join on both halves and the
+  ``outp`` and ``outn`` columns. They are recorded now, and
+  ``tests/test_route_trace.py`` fails on any such stretch.
+* **Floor plan refused the re-centred coils.** With Le1 at 24 pH and Lint at
+  23 pH, the floor plan found no clear spot for Lg, although each value alone
+  placed. Lint went to 24 pH, which places.
+* **make sizing stopped.** ``sizing/size.py`` read the coil values from
+  ``netlist/coils.sp`` as literals and stopped on ``feed={feed_lg}`` once the
+  feeds became parameters. It now resolves the parameters from the files
+  that the coils netlist includes, and takes the drawn feeds. Its bias run
+  then stopped on a note that ngspice writes for an incomplete set of
+  coupled inductors, which the route couplings are by design, so that run
+  sets ``indverbosity=1``, which keeps the check for a matrix that is not
+  positive definite.
+* **Noise bench test without the route scale.** Once the noise bench passed
+  ``routes`` to the top level, the resistive stand-in of
+  ``tests/test_measure_noise.py`` had no such parameter and ngspice stopped.
+  The stand-in now takes it.
+
 First circuit
 -------------
 
@@ -464,7 +648,7 @@ failures, with the figures of the time:
   is then about 0.6 rather than 0.98, so it is measured together with the
   detector law as the constant k (0.567 at tt) by the detector bench.
 * **Test-mode error of 3.2 to 4.8 dB with the pad open (R1).** In
-  ``loopback`` at the four corners, without a termination, the coupler drive follows |1 + Zin/50|, which moved by up to
+  ``loopback`` at the four corners, without a termination, the coupler drive follows \|1 + Zin/50\|, which moved by up to
   4.6 dB between tt and fast_cold at 64 GHz. A te-switched termination (an
   sg13_lv NMOS of 10 um, about 50 ohm on) now holds ``rfin`` at 50 ohm in test
   mode, and the worst error over the four corners is 0.55 dB. The switch is
@@ -498,21 +682,20 @@ where the gain is highest and K lowest:
 =================================================== ======= =============
 Case                                                K       Ringing (mV)
 =================================================== ======= =============
-routes as drawn                                     5.85    0.011
-every route raised by half                          2.77    0.010
-cascode base raised by half, 12.9 to 19.4 pH        2.68    0.011
-both together                                       1.25
+routes as drawn                                     7.64    0.010
+every route raised by half                          3.99    0.009
+cascode base raised by half, 11.2 to 16.8 pH        3.80    0.010
+both together                                       2.03    0.009
 =================================================== ======= =============
 
 Every route raised by half is the project row ``stability_routes`` (K at
 fast_cold, through ``at = {routes = 1.5}`` on the ``sparams`` bench, which
-scales every route of ``netlist/coils.sp``), and its ringing is ``tone`` with
-the same setting (``signoff sim signoff/lna.toml tone --corner fast_cold --at
-routes=1.5``). The cascode base was raised by setting the Lb2 strap to
-8.43 pH in a copy of the project and running ``sparams`` and ``tone`` at
-fast_cold, where the ripple rose to 2.74 dB and S11 to -8.52 dB. The last
-row is the ``sparams`` run of that copy with every route raised by half as
-well. The ringing of both together was not run.
+scales every route of ``netlist/coils.sp`` and keeps their couplings), and
+its ringing is ``tone`` with the same setting (``signoff sim signoff/lna.toml
+tone --corner fast_cold --at routes=1.5``). The first row is the datasheet
+run. The cascode base was raised by setting the Lb2 strap to 7.6 pH in a copy
+of the project and running ``sparams`` and ``tone`` at fast_cold with routes
+at 1.0 and 1.5; the ripple then read 2.04 dB and S11 -8.74 dB at 1.0.
 
 Crossings
 ---------

@@ -468,6 +468,7 @@ class Core:
         s.via("metal2", Box(b2, ROW - STRAP[1], b2 + COLUMN, ROW - STRAP[0]))
         s.stack(Box(b2, ROW - 3.2, b2 + COLUMN, ROW - 1.2), "metal3", "topmetal2")
         self.terminal("b2", b2, ROW - 3.2, route_from=ROW - 2.2)
+        self.record("b2", "metal2", Box(q2a.emitter.x1, ROW - STRAP[1], centre, ROW - STRAP[0]), "+x", 2)
         c2 = q2b.box.x1 - 1.0
         self.collector_bus("c2", [q2a, q2b], q2a.emitter.x0, q2b.emitter.x1, centre, feed_to=c2 + WIDE)
         s.via("topmetal1", Box(c2, FEED[0], c2 + WIDE, FEED[1]))

@@ -11,7 +11,7 @@ This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG
                                            vss          vcas vdd      vss  to vdd3          replica pair ── detref
 ```
 
-The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`, each coil's two ends side by side on the core's top edge. The wiring inductance inside the core and each coil's feed are computed by the layout script from what it draws, because extraction gives capacitance only. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3's DC collector-emitter voltage stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
+The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`, each coil's two ends side by side on the core's top edge. The wiring inductance inside the core, the coupling between those routes and each coil's feed are computed by the layout script from what it draws, because extraction gives capacitance only, and a test traces the drawn GDS to check that every route is recorded. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3's DC collector-emitter voltage stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
 
 ## Ports
 
@@ -26,7 +26,7 @@ The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the wi
 
 ## Results
 
-Every figure below is from `signoff run signoff/lna.toml` on this tree, with `lna_core` and its reference `reference_core` drawn by `layout/lna_core.py` and simulated as Magic extracted them (capacitance only). The coils and the balun are schematic models by design, which is why signoff marks each row "met on the schematic" (see `doc/notes.rst`). The wiring inductance inside the core, which extraction leaves out, and each coil's feed are computed from the drawing and the floor plan by `make layout` (`build/layout/routes.sp`). Corners are those of the lock file: tt (1.5 V, 27 C), slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425 V, -20 C) and fast_cold (ff, bcs, 1.575 V, -20 C).
+Every figure below is from `signoff run signoff/lna.toml` on this tree, with `lna_core` and its reference `reference_core` drawn by `layout/lna_core.py` and simulated as Magic extracted them (capacitance only). The coils and the balun are schematic models by design, which is why signoff marks each row "met on the schematic" (see `doc/notes.rst`). The wiring inductance inside the core, which extraction leaves out, the couplings between those routes, and each coil's feed are computed from the drawing and the floor plan by `make layout` (`build/layout/routes.sp` and `build/layout/route_coupling.sp`). Corners are those of the lock file: tt (1.5 V, 27 C), slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425 V, -20 C) and fast_cold (ff, bcs, 1.575 V, -20 C).
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, and it
 - `signoff/lna_core.toml` (kind analog) checks the drawn core and its reference: DRC in the kit's KLayout decks, LVS by Magic and netgen, extraction, and the core's DC supply current at tt, slow_hot and fast_cold. It ends SIGNOFF PASS.
 - `signoff/lna.toml` (kind models) holds every locked row, the model's rows and the project's own rows, on the extracted core. It ends SIGNOFF PASS, and `signoff/pending` is empty.
 
-Six faults are planted and caught (`tests/faults/`): a long cascode base coil (ringing), the cascode base coil returned to `vdd3` (Q1 headroom), a stale output route in the layout (loading by the test blocks), the `vdd3` decoupling left out beside `Ct` in the layout, whose longer route the route file then carries (balun resonance), a resistive cascode divider in the schematic of the drawn core, which LVS catches, and the balun primary entered as 39 pH for 29 pH. The last one is judged twice: on the transistors (balun resonance) and on the model, whose fitted balun load falls below its stage-one load (model stagger).
+Six faults are planted and caught (`tests/faults/`): a long cascode base coil (ringing), the cascode base coil returned to `vdd3` (Q1 headroom), a stale output route in the layout (loading by the test blocks), the `vdd3` decoupling left out beside `Ct` in the layout, whose longer route the route file then carries (balun resonance), a resistive cascode divider in the schematic of the drawn core, which LVS catches, and the balun primary entered as 42 pH for 32 pH. The last one is judged twice: on the transistors (balun resonance) and on the model, whose fitted balun load falls below its stage-one load (model stagger). One more planted patch, `tests/faults/unrecorded_jog.patch`, is applied by `tests/test_route_trace.py` to a copy of the layout script: it draws a detour on the `e3` route without recording it, and the trace of the GDS must find it.
 
 ## Use
 
@@ -122,6 +122,8 @@ Other targets are run outside CI, and their results are recorded in `doc/notes.r
 | `make touchstone` | writes `build/touchstone/lna_tt.s3p`, the extracted amplifier at tt |
 | `make compression` | gain against input level at 60.5 GHz on the transistors, at tt |
 | `make cputime` | CPU seconds of each bench at tt |
+| `make retune` | Nelder-Mead search over the windings at both ends of the route error, from replayed signoff runs |
+| `make em-route` | EM solve of the Lg terminal pair and its feed, against the closed form of the routes |
 | `make floorplan` | draws `doc/plots/floorplan.png` and `doc/plots/layout.png` |
 
 The two tables in `data/` are generated files, committed with the benches that write them, and were taken on the extracted core. The test-mode estimate uses them unchanged at every corner and sample.
@@ -130,8 +132,8 @@ The two tables in `data/` are generated files, committed with the benches that w
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `route`, `coils`, `lna` |
-| `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells and writes the core routes; `inductance.py`, the closed forms for bars and spirals; `floorplan.py`, the floor plan of the whole amplifier |
+| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `coils`, `lna` |
+| `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells; `routes.py`, the core routes, their mutuals and the generated route files; `inductance.py`, the closed forms for bars and spirals; `floorplan.py`, the floor plan of the whole amplifier; `route_trace.py`, the trace of the drawn GDS against the recorded routes; `em_route.py`, the EM solve of one terminal pair |
 | `model/` | `lna.va`, the Verilog-A model |
 | `benches/` | ngspice decks and the scripts that read them; `benches/model/` holds the model bench's block runs |
 | `measure/` | S-parameters, noise figure, Fourier gain, the test-mode estimate, the device measures and the model's parameter extraction |
@@ -139,5 +141,5 @@ The two tables in `data/` are generated files, committed with the benches that w
 | `signoff/` | `lna.toml`, `lna_core.toml`, the copy of the locked limits, and the pending list |
 | `crossings/` | corners for the crossing runs, outside CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `tools/` | plots, the Touchstone writer, the layout picture and the CPU-time script |
+| `tools/` | plots, the Touchstone writer, the layout picture, the CPU-time script and the winding search |
 | `doc/` | the datasheet, design notes, the design review table and the plots |
