@@ -138,13 +138,13 @@ the one large input level given here. We give no rating beyond what was run.
      - -10 dBm from 50 ohm
      - The level of the loopback bench. No higher level was simulated.
 
-Under a -25 dBm tone at fast_cold, Q3's VCE peaks at 1.461 V, from 1.222 V at
-rest (``make breakdown``, extracted core). This is 61 mV above the BVCEO
+Under a -25 dBm tone at fast_cold, Q3's VCE peaks at 1.442 V, from 1.222 V at
+rest (``make breakdown``, extracted core). This is 42 mV above the BVCEO
 minimum, for part of each cycle. BVCEO is
 specified with the base open. Q3's base is driven from a low impedance, so
 the design takes as its limit under a tone the voltage at which the base
 current of the Q3 pair reverses. That voltage is 1.735 V at the
-quiescent emitter current, which leaves 0.27 V. Input power above -25 dBm has
+quiescent emitter current, which leaves 0.29 V. Input power above -25 dBm has
 not been simulated.
 
 Operating conditions
@@ -243,55 +243,55 @@ Normal mode
      - Unit
    * - Transducer gain, lowest from 57 to 64 GHz
      - at least 10
-     - 12.74 (slow_hot)
-     - 17.40
-     - 18.72 (fast_cold)
+     - 12.69 (slow_hot)
+     - 17.31
+     - 19.14 (fast_cold)
      - dB
    * - Gain ripple, highest less lowest from 57 to 64 GHz
      - at most 3
-     - 0.92 (tt)
-     - 0.92
-     - 2.30 (fast_cold)
+     - 0.87 (tt)
+     - 0.87
+     - 1.86 (slow_hot)
      - dB
    * - Noise figure, highest from 57 to 64 GHz
      - at most 6.5
-     - 2.86 (fast_cold)
-     - 3.90
-     - 5.47 (slow_hot)
+     - 2.90 (fast_cold)
+     - 3.94
+     - 5.53 (slow_hot)
      - dB
    * - Noise figure, lowest from 57 to 64 GHz
      -
-     - 2.71 (fast_cold)
-     - 3.66
-     - 5.04 (slow_hot)
+     - 2.77 (fast_cold)
+     - 3.74
+     - 5.16 (slow_hot)
      - dB
    * - S11, highest from 57 to 64 GHz
      - at most -7
-     - -14.20 (tt)
-     - -14.20
-     - -9.72 (fast_cold)
+     - -15.16 (tt)
+     - -15.16
+     - -9.65 (fast_cold)
      - dB
    * - Rollett K, lowest from 1 to 100 GHz
      - above 1
-     - 5.85 (fast_cold)
-     - 9.12
-     - 14.74 (slow_hot)
+     - 7.64 (fast_cold)
+     - 11.46
+     - 17.25 (slow_hot)
      -
    * - \|Delta\|, highest from 1 to 100 GHz
      - below 1
-     - 0.911 (slow_hot)
-     - 0.914
-     - 0.916 (fast_cold)
+     - 0.908 (slow_hot)
+     - 0.910
+     - 0.912 (fast_cold)
      -
    * - Gain of a -35 dBm, 60.5 GHz tone in transient, from a supply ramp
      - at least 10
-     - 14.11 (slow_hot)
-     - 18.31
-     - 20.78 (fast_cold)
+     - 13.98 (slow_hot)
+     - 18.15
+     - 20.74 (fast_cold)
      - dB
    * - Ringing left in the quiet interval after the ramp (project row)
      - at most 1
-     - 0.011 (fast_cold)
+     - 0.010 (fast_cold)
      - 0.032
      - 0.177 (slow_cold)
      - mV
@@ -323,27 +323,27 @@ from a supply ramp.
      - Unit
    * - Supply power
      - at most 20, at tt
-     - 12.88 (slow_cold)
-     - 17.98
-     - 22.57 (fast_cold)
+     - 12.86 (slow_cold)
+     - 17.95
+     - 22.52 (fast_cold)
      - mW
    * - Stage one current (in Le1)
      -
      - 3.65 (slow_cold)
-     - 4.84
-     - 5.65 (fast_cold)
+     - 4.83
+     - 5.63 (fast_cold)
      - mA
    * - Stage two current (in Le3)
      -
-     - 4.31 (slow_cold)
+     - 4.30 (slow_cold)
      - 5.72
-     - 6.97 (fast_cold)
+     - 6.96 (fast_cold)
      - mA
    * - Q1 collector-emitter voltage
      - at least 0.4
      - 0.549 (slow_cold)
      - 0.661
-     - 0.696 (fast_cold)
+     - 0.697 (fast_cold)
      - V
    * - Q3 collector-emitter voltage (project row)
      - at most 1.4
@@ -353,7 +353,7 @@ from a supply ramp.
      - V
 
 The power row of the specification holds at typical only. At fast_cold, with
-1.575 V, the IP takes 22.57 mW.
+1.575 V, the IP takes 22.52 mW.
 
 Stagger tuning
 ~~~~~~~~~~~~~~
@@ -377,15 +377,15 @@ run.
    * - Stage one load, at ``c2`` (project row)
      - 55 to 59
      - 58.5
-     - 56
-     - 56.5
-     - 61.25
+     - 56.25
+     - 56.75
+     - 61
    * - Balun primary, at ``c3`` (project row)
      - 63 to 68
-     - 66.5
-     - 63.75
-     - 63.75
-     - 69.5
+     - 64.5
+     - 61.75
+     - 62
+     - 67.5
 
 At tt the stage gains tilt in opposite directions across the band.
 
@@ -398,13 +398,13 @@ At tt the stage gains tilt in opposite directions across the band.
      - 60.5 GHz
      - 64 GHz
    * - Stage one, ``c2`` over the source EMF
-     - 8.56
-     - 8.10
-     - 6.56
+     - 7.63
+     - 7.21
+     - 6.09
    * - Stage two, differential output over ``c2``
-     - 6.07
-     - 7.18
-     - 7.83
+     - 7.09
+     - 7.90
+     - 8.20
 
 Test mode
 ~~~~~~~~~
@@ -427,14 +427,14 @@ untrimmed, with the tables of ``data/`` used unchanged at every corner.
    * - Test-mode gain error
      - at most 2
      - 0.15 (slow_cold)
-     - 0.34
-     - 0.84 (fast_cold)
+     - 0.37
+     - 0.85 (fast_cold)
      - dB
    * - Gain shift by the disabled test blocks, largest from 57 to 64 GHz
      - at most 0.3
-     - 0.163 (slow_cold)
-     - 0.210
-     - 0.215 (fast_cold)
+     - 0.034 (slow_cold)
+     - 0.072
+     - 0.095 (fast_cold)
      - dB
    * - ``te`` less ``det``, tone off
      -
@@ -444,27 +444,27 @@ untrimmed, with the tables of ``data/`` used unchanged at every corner.
      - mV
    * - Gain with ``te`` high and 50 ohm at every port, lowest from 57 to 64 GHz
      -
-     - 8.93 (slow_hot)
-     - 13.30
-     - 15.94 (fast_cold)
+     - 8.96 (slow_hot)
+     - 13.33
+     - 16.32 (fast_cold)
      - dB
    * - S11 with ``te`` high, highest from 57 to 64 GHz
      -
-     - -10.66 (slow_hot)
-     - -7.64
-     - -5.96 (fast_cold)
+     - -10.38 (slow_hot)
+     - -7.59
+     - -6.03 (fast_cold)
      - dB
    * - Rollett K with ``te`` high, lowest from 1 to 100 GHz
      -
-     - 17.72 (fast_cold)
-     - 23.24
-     - 31.27 (slow_hot)
+     - 20.87 (fast_cold)
+     - 26.60
+     - 35.04 (slow_hot)
      -
    * - \|Delta\| with ``te`` high, highest from 1 to 100 GHz
      -
-     - 0.479 (slow_hot)
-     - 0.483
-     - 0.494 (slow_cold)
+     - 0.471 (slow_hot)
+     - 0.472
+     - 0.483 (slow_cold)
      -
 
 The gain shift compares the amplifier, with ``te`` low, against the extracted
@@ -523,7 +523,7 @@ Test conditions
 * ``vdd`` within 1.425 to 1.575 V, and ``te`` driven to ``vdd``.
 * The output load present, 50 ohm a side to ground (100 ohm differential)
   within 10 percent, with as little fixture capacitance as possible. The
-  estimate assumes this load, and 20 percent low moves it by up to 1.41 dB
+  estimate assumes this load, and 20 percent low moves it by up to 1.51 dB
   (see Drift between readings).
 * ``rfin`` left open. The coupler table was taken by the loopback bench with
   ``rfin`` open (a 1 Tohm source), where ``Mterm`` alone terminates the input.
@@ -613,27 +613,27 @@ loopback bench with ``rfin`` open.
      - Coupler ratio C (dB)
      - Input power (dBm)
    * - 57
-     - 0.35676
-     - -24.173
-     - -34.17
+     - 0.35669
+     - -24.179
+     - -34.18
    * - 60.5
-     - 0.35802
-     - -23.868
+     - 0.35812
+     - -23.872
      - -33.87
    * - 64
-     - 0.35674
-     - -23.604
+     - 0.35807
+     - -23.605
      - -33.60
 
 A worked case from the datasheet run, tt at 60.5 GHz:
 
 * tone off, ``te`` at 1.49997 V, both drops 289.884 mV, so m is 1,
-* tone on, ``te`` less ``det`` 307.950 mV and ``te`` less ``detref``
-  289.830 mV, so r is 1.06252,
-* the inverse of I0 is 0.4962, and with VT of 25.865 mV and k of 0.35802 the
-  amplitude is 35.85 mV a side,
-* the output power is -15.90 dBm and the input power -33.87 dBm, so the
-  estimate is 17.97 dB, against an AC gain of 18.29 dB.
+* tone on, ``te`` less ``det`` 307.261 mV and ``te`` less ``detref``
+  289.832 mV, so r is 1.06013,
+* the inverse of I0 is 0.4868, and with VT of 25.865 mV and k of 0.35812 the
+  amplitude is 35.16 mV a side,
+* the output power is -16.07 dBm and the input power -33.87 dBm, so the
+  estimate is 17.80 dB, against an AC gain of 18.13 dB.
 
 Two sensitivities follow from the formula and were not simulated. VT enters
 the amplitude directly, so an error of dT in the die temperature moves the
@@ -661,23 +661,23 @@ tone on the replica drop falls by only 0.03 to 0.06 mV.
    * - tt
      - 1.49997
      - 289.884
-     - 304.607, 307.950, 305.310
-     - 289.840, 289.830, 289.838
+     - 304.818, 307.261, 305.012
+     - 289.840, 289.832, 289.839
    * - slow_hot
      - 1.42497
      - 280.823
-     - 286.307, 286.024, 284.858
-     - 280.786, 280.787, 280.795
+     - 286.137, 285.844, 284.796
+     - 280.787, 280.788, 280.795
    * - slow_cold
      - 1.42498
      - 239.913
-     - 255.895, 255.313, 251.717
-     - 239.852, 239.854, 239.868
+     - 255.314, 254.685, 251.621
+     - 239.854, 239.857, 239.869
    * - fast_cold
      - 1.57496
      - 301.720
-     - 326.882, 344.287, 347.963
-     - 301.688, 301.666, 301.662
+     - 329.297, 343.833, 346.305
+     - 301.685, 301.667, 301.664
 
 .. list-table::
    :header-rows: 1
@@ -688,23 +688,23 @@ tone on the replica drop falls by only 0.03 to 0.06 mV.
      - Estimate at 57, 60.5, 64 GHz (dB)
      - Estimate less AC gain (dB)
    * - tt
-     - 1.0510, 1.0625, 1.0534
-     - 17.43, 17.97, 17.06
-     - -0.22, -0.32, -0.34
+     - 1.0517, 1.0601, 1.0523
+     - 17.50, 17.80, 16.94
+     - -0.23, -0.33, -0.37
    * - slow_hot
-     - 1.0197, 1.0187, 1.0145
-     - 14.86, 14.30, 12.97
-     - +0.20, +0.18, +0.23
+     - 1.0191, 1.0180, 1.0142
+     - 14.73, 14.15, 12.87
+     - +0.18, +0.16, +0.17
    * - slow_cold
-     - 1.0669, 1.0644, 1.0494
-     - 17.11, 16.62, 15.25
-     - +0.15, +0.01, -0.03
+     - 1.0645, 1.0618, 1.0490
+     - 16.96, 16.44, 15.18
+     - +0.15, +0.02, -0.05
    * - fast_cold
-     - 1.0835, 1.1413, 1.1535
-     - 18.06, 19.95, 20.06
-     - -0.66, -0.76, -0.84
+     - 1.0915, 1.1398, 1.1480
+     - 18.46, 19.91, 19.88
+     - -0.68, -0.77, -0.85
 
-The coupler itself moves with the corner by -0.29 to +0.49 dB against its tt
+The coupler itself moves with the corner by -0.27 to +0.47 dB against its tt
 table, and this is part of the error above.
 
 Pass window
@@ -723,21 +723,21 @@ the bound that sign-off holds at every corner and over mismatch. A die whose
 gain meets 10 dB then reads at least 10 - 2 = 8 dB, so the window rejects no
 such die. The simulated errors sit inside the allowance with room to spare:
 
-* 0.15 to 0.84 dB over the four corners (datasheet run, table above),
-* 0.17 to 0.50 dB over 8 mismatch samples at tt and 0.69 to 0.98 dB over 8 at
+* 0.15 to 0.85 dB over the four corners (datasheet run, table above),
+* 0.20 to 0.53 dB over 8 mismatch samples at tt and 0.70 to 1.00 dB over 8 at
   fast_cold (``signoff run
   signoff/lna.toml``, from the README, section Results),
-* 1.41 dB at worst at the crossings, with ss HBT and bcs passives (``make
+* 1.43 dB at worst at the crossings, with ss HBT and bcs passives (``make
   crossings``, from the design notes, section Crossings),
-* 0.37 dB at worst with ``te`` read 10 mV apart at slow_hot, and 0.85 dB at
+* 0.33 dB at worst with ``te`` read 10 mV apart at slow_hot, and 0.86 dB at
   worst for any drift case at fast_cold (``make drift``, below), with the load
   at its nominal value.
 
 The window is a screen and not a measurement of the gain row. With the full
 allowance, a die reading 8 dB could have a gain as low as 6 dB. A window based
-on the simulated worst corner error instead would be 10 - 0.84 = 9.2 dB, but
+on the simulated worst corner error instead would be 10 - 0.85 = 9.15 dB, but
 it would rest on figures that sign-off does not hold. The lowest estimate in
-the datasheet run is 12.97 dB (slow_hot, 64 GHz), so a die reading between
+the datasheet run is 12.87 dB (slow_hot, 64 GHz), so a die reading between
 8 dB and about 13 dB passes but lies outside every simulated corner, and is
 worth noting.
 
@@ -759,26 +759,26 @@ estimate, worst of 57, 60.5 and 64 GHz.
      - slow_hot (dB)
      - fast_cold (dB)
    * - Nominal
-     - 0.23
-     - 0.84
-   * - Die 10 K hotter at the tone-on reading, VT at that temperature
-     - 0.24
-     - 0.81
-   * - ``te`` 10 mV higher at the tone-on reading
-     - 0.22
+     - 0.18
      - 0.85
+   * - Die 10 K hotter at the tone-on reading, VT at that temperature
+     - 0.18
+     - 0.83
+   * - ``te`` 10 mV higher at the tone-on reading
+     - 0.18
+     - 0.86
    * - Detector pair 0.1 K warmer than the replica
-     - 0.22
-     - 0.84
+     - 0.18
+     - 0.86
    * - ``te`` read 10 mV away from ``det`` and ``detref``
-     - 0.37
-     - 0.71
+     - 0.33
+     - 0.73
    * - Output load 20 percent high
-     - 1.14
-     - 0.41
+     - 1.13
+     - 0.49
    * - Output load 20 percent low
-     - 1.05
-     - 2.10
+     - 1.07
+     - 2.19
 
 The procedure therefore tolerates:
 
@@ -789,9 +789,9 @@ The procedure therefore tolerates:
 * ``te`` read 10 mV away from ``det`` and ``detref``.
 
 The output load is the condition that matters. At fast_cold a load 20 percent
-low takes the error to 2.10 dB, beyond the 2 dB of the specification's row,
+low takes the error to 2.19 dB, beyond the 2 dB of the specification's row,
 so the tester's load must be within 10 percent of 100 ohm differential. If the
-shift scales with the load error, a load 10 percent low costs about 0.7 dB on
+shift scales with the load error, a load 10 percent low costs about 0.8 dB on
 top of the nominal error, which keeps the estimate within 2 dB. Only the two
 20 percent cases were run, so that scaling is not simulated. A temperature gradient that
 changes between the two readings, against which the detector devices are drawn
@@ -828,7 +828,7 @@ extracted at one corner from block runs on the extracted core.
   ``idet0 I0(kdet a/VT)``, the law that the tester procedure inverts.
 
 The stagger tuning shows in the parameters: the stage-one load peaks near
-59.25 GHz and the balun load near 65.75 GHz at tt.
+59.75 GHz and the balun load near 63.75 GHz at tt.
 
 Extraction
 ~~~~~~~~~~
@@ -867,13 +867,14 @@ is kept between runs.
 The fits are least squares on the logarithm of the complex response from 52 to
 69 GHz, and the noise fit is non-negative least squares on the relative power.
 A fit that misses its run by more than 1.5 dB stops the bench. In the run
-below the worst misses are 0.54 dB (input), 0.55 dB (stage-one load), 0.89 dB
-(gm1), 0.90 dB (balun), 0.45 dB (gm2) and 0.63 dB (noise). The tank
-conductances ``g1`` and ``g2`` fit to their lower bound of 0.1 uS, so the loss
-of each tank sits in ``rx2`` and ``rs``, and at tt the stage-one tank
-capacitance ``c1`` fits to its lower bound of 0.01 fF, so that tank's
-capacitance sits in ``cx2``. The noise fit puts almost none of stage
-one's noise in ``ib1``.
+below the worst misses over the four corners are 0.41 dB (input), 0.69 dB
+(stage-one load), 0.96 dB (gm1), 0.75 dB (balun), 0.45 dB (gm2) and 0.54 dB
+(noise). The tank conductances ``g1`` and ``g2`` fit to their lower bound of
+0.1 uS, so the loss of each tank sits in ``rx2`` and ``rs``, and at tt and
+fast_cold the stage-one tank capacitance ``c1`` fits to its lower bound of
+0.01 fF, so that tank's capacitance sits in ``cx2``. The noise fit leaves
+``ib1`` at zero at every corner but fast_cold, where it leaves ``ic1`` at zero
+instead.
 
 Figures
 ~~~~~~~
@@ -894,68 +895,68 @@ stretch rows, which are figures of the model.
      - fast_cold
    * - Peak gain, model less transistors (dB, magnitude)
      - at most 1
-     - 0.160
-     - 0.006
-     - 0.073
-     - 0.159
+     - 0.063
+     - 0.132
+     - 0.079
+     - 0.110
    * - Input 1 dB compression at 60.5 GHz (dBm, model)
      - at least -25
-     - -17.4
-     - -15.5
-     - -17.6
-     - -18.9
+     - -17.0
+     - -15.2
+     - -17.3
+     - -18.5
    * - Noise figure, highest less lowest from 57 to 64 GHz (dB, model)
      - at most 1
-     - 0.42
-     - 0.80
-     - 0.48
-     - 0.26
+     - 0.43
+     - 0.81
+     - 0.53
+     - 0.25
    * - Peak gain, extracted transistors (dB)
      -
-     - 18.32
-     - 14.68
-     - 17.05
-     - 21.02
+     - 18.18
+     - 14.55
+     - 16.85
+     - 20.87
    * - Peak gain, model (dB)
      -
-     - 18.16
+     - 18.12
      - 14.69
-     - 16.97
-     - 20.86
+     - 16.93
+     - 20.76
    * - Highest noise figure from 57 to 64 GHz, model (dB)
      -
-     - 4.01
-     - 5.66
-     - 4.03
-     - 2.93
+     - 4.07
+     - 5.77
+     - 4.12
+     - 2.97
    * - Highest noise figure from 57 to 64 GHz, transistors (dB)
      -
-     - 3.90
-     - 5.47
-     - 3.90
-     - 2.86
+     - 3.94
+     - 5.53
+     - 3.95
+     - 2.90
    * - Noise figure spread, transistors (dB)
      -
-     - 0.24
-     - 0.43
-     - 0.24
-     - 0.15
+     - 0.20
+     - 0.37
+     - 0.20
+     - 0.13
    * - Stage-one load peak, model (GHz)
      -
-     - 59.25
-     - 56.25
-     - 57.25
-     - 62.25
+     - 59.75
+     - 57.00
+     - 57.75
+     - 62.50
    * - Balun load peak, model (GHz)
      -
-     - 65.75
-     - 63.25
-     - 63.25
-     - 69.00
+     - 63.75
+     - 61.00
+     - 61.25
+     - 66.75
 
 The model's compression point is conservative. ``make compression`` drives the
 extracted transistors at tt with -35 to -11 dBm at 60.5 GHz and gives an input
-1 dB compression point of -15.2 dBm, against -17.4 dBm from the model at tt.
+1 dB compression point of -14.8 dBm, against -17.0 dBm from the model at tt.
 The tanh is fitted at one drive, where it already compresses by about 1.5 dB,
 and its knee is softer than the transistors'. ``make compression`` runs at tt
 only, so the model's compression point at the other corners has no
@@ -977,11 +978,11 @@ are:
    .control
    pre_osdi build/model/lna.osdi
    .endc
-   .model lna_tt lna cpad=45.2f rin=25.41 lin=246.0p cin=39.05f
-   + gm1=42.43m imax1=6.984m g1=0.1u l1=60.93p c1=0.01f rx2=8.66 cx2=119.4f
-   + gm2=52.56m imax2=21.21m g2=0.1u l2=43.45p c2=127.4f rs=74.94 ls=53.29p
-   + en1=3.604e-19 ib1=2.625e-23 ic1=5.929e-23 en2=5.624e-19
-   + kdet=0.3580 idet0=24.16u te0=1.5 rdet=12k cdet=40f
+   .model lna_tt lna cpad=45.46f rin=26.89 lin=234.4p cin=40.71f
+   + gm1=45.05m imax1=8.103m g1=0.1u l1=62.12p c1=0.01f rx2=10.00 cx2=116.4f
+   + gm2=54.34m imax2=19.70m g2=0.1u l2=46.21p c2=128.7f rs=67.98 ls=62.87p
+   + en1=2.993e-19 ib1=0 ic1=7.624e-22 en2=5.890e-19
+   + kdet=0.3581 idet0=24.16u te0=1.5 rdet=12k cdet=40f
    n1 rfin outp outn te det detref lna_tt
 
 The ports are ``rfin``, ``outp``, ``outn``, ``te``, ``det`` and ``detref``,

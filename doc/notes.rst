@@ -352,9 +352,9 @@ over 20 mismatch samples at fast_cold (rows ``q3_breakdown`` and
 ``q3_breakdown_mismatch``), against BVCEO of 1.4 V.
 
 Under a -25 dBm input tone at fast_cold (``make breakdown``, extracted core)
-Q3's VCE peaks at 1.461 V, from 1.222 V at rest. The base current of the Q3
+Q3's VCE peaks at 1.442 V, from 1.222 V at rest. The base current of the Q3
 pair, held at its quiescent emitter current, reverses at 1.735 V, so the
-margin is 0.27 V. On the core before it was redrawn the peak was 1.425 V;
+margin is 0.29 V. On the core before it was redrawn the peak was 1.425 V;
 the larger swing comes with the retuned balun.
 
 Test mode
@@ -369,12 +369,12 @@ heating under the tone adds a tail of a few ns, so the bench reads the mean
 over whole periods at the end of 10 ns and fails if that reading differs from
 the one 2 ns earlier by more than 0.05 dB.
 
-The detector constant k is 0.357, 0.358 and 0.357 at 57, 60.5 and 64 GHz
+The detector constant k is 0.357, 0.358 and 0.358 at 57, 60.5 and 64 GHz
 (``make detector-k``, extracted core at tt, 40 mV a side forced onto the
 outputs). It was 0.594 on the schematic and 0.433 on the core before it was
 redrawn for its coils. The extracted wiring on the detector bases lowers the
 ``Cd`` divider, and the redrawn core's base lines run from the couplers under
-the output terminals back to the quad. The coupler table reads -24.17,
+the output terminals back to the quad. The coupler table reads -24.18,
 -23.87 and -23.60 dB (``make coupler-table``).
 
 **Drift between readings** (``make drift`` at slow_hot and fast_cold, extracted
@@ -383,21 +383,21 @@ core, worst of 57, 60.5 and 64 GHz, budget 2 dB):
 =================================================== ========= =========
 Case                                                slow_hot  fast_cold
 =================================================== ========= =========
-nominal                                             0.23      0.84
-die 10 K hotter at the tone-on reading              0.24      0.81
-``te`` 10 mV higher at the tone-on reading          0.22      0.85
-detector pair 0.1 K warmer than the replica         0.22      0.84
-``te`` read 10 mV away from ``det`` and ``detref``  0.37      0.71
-output load 20 percent high                         1.14      0.41
-output load 20 percent low                          1.05      2.10
+nominal                                             0.18      0.85
+die 10 K hotter at the tone-on reading              0.18      0.83
+``te`` 10 mV higher at the tone-on reading          0.18      0.86
+detector pair 0.1 K warmer than the replica         0.18      0.86
+``te`` read 10 mV away from ``det`` and ``detref``  0.33      0.73
+output load 20 percent high                         1.13      0.49
+output load 20 percent low                          1.07      2.19
 =================================================== ========= =========
 
 The output load is therefore a test condition of the tester procedure. At
-fast_cold the estimate already reads 0.66 to 0.84 dB low, and a load 20 percent
-low takes it a further 1.03 to 1.41 dB down, to 2.10 dB at 60.5 GHz, beyond the
+fast_cold the estimate already reads 0.68 to 0.85 dB low, and a load 20 percent
+low takes it a further 1.00 to 1.51 dB down, to 2.19 dB at 57 GHz, beyond the
 2 dB budget. The datasheet therefore holds the tester's load within 10 percent
 of 100 ohm. That tolerance assumes the shift scales with the load error, about
-0.7 dB for 10 percent low at fast_cold. Only the two 20 percent cases were run,
+0.8 dB for 10 percent low at fast_cold. Only the two 20 percent cases were run,
 so this scaling is not simulated. A steady
 temperature offset between the pair and the replica cancels in the ratio. The
 cross-coupled quad is there for a gradient that changes between the two
@@ -422,31 +422,31 @@ the parameters that each gives.
 ================================== ======= ========= ========= =========
 Figure                             tt      slow_hot  slow_cold fast_cold
 ================================== ======= ========= ========= =========
-peak gain, model less transistors  0.160   0.006     0.073     0.159
-input 1 dB compression (dBm)       -17.4   -15.5     -17.6     -18.9
-noise-figure spread, model (dB)    0.42    0.80      0.48      0.26
-noise-figure spread, transistors   0.24    0.43      0.24      0.15
-highest NF, model less transistors 0.11    0.19      0.13      0.07
-stage-one load peak (GHz)          59.25   56.25     57.25     62.25
-balun load peak (GHz)              65.75   63.25     63.25     69
+peak gain, model less transistors  0.063   0.132     0.079     0.110
+input 1 dB compression (dBm)       -17.0   -15.2     -17.3     -18.5
+noise-figure spread, model (dB)    0.43    0.81      0.53      0.25
+noise-figure spread, transistors   0.20    0.37      0.20      0.13
+highest NF, model less transistors 0.12    0.24      0.18      0.08
+stage-one load peak (GHz)          59.75   57        57.75     62.5
+balun load peak (GHz)              63.75   61        61.25     66.75
 ================================== ======= ========= ========= =========
 
-The peaks of the model's fitted loads sit within 1.0 GHz of the stage
-benches' resonances at each corner (58.5 and 66.5 GHz at tt, datasheet run). They are read on a 0.25 GHz grid, and
+The peaks of the model's fitted loads sit within 1.5 GHz of the stage
+benches' resonances at each corner (58.5 and 64.5 GHz at tt, datasheet run). They are read on a 0.25 GHz grid, and
 the balun's is the peak of the impedance across the primary rather than from
 ``c3`` to ground.
 
 ``make compression`` drives the transistors at tt from -35 to -11 dBm at
-60.5 GHz and gives an input 1 dB compression point of -15.2 dBm (gain 18.28 dB
-at -35 dBm, 17.24 dB at -15 dBm). The model gives -17.4 dBm at tt, so it is
-conservative by 2.3 dB. Each tanh limit is fitted at a drive where its stage
+60.5 GHz and gives an input 1 dB compression point of -14.8 dBm (gain 18.12 dB
+at -35 dBm, 17.18 dB at -15 dBm). The model gives -17.0 dBm at tt, so it is
+conservative by 2.2 dB. Each tanh limit is fitted at a drive where its stage
 compresses by about 1.5 dB, and a tanh compresses more gradually than the
 transistors do below that drive.
 
-The balun primary fault (``tests/faults/balun_primary_typo.patch``, 39 pH for
-29 pH) moves the model's balun load peak to 59.25 GHz and its stage-one load
-peak to 63 GHz at tt, so the project row ``model_stagger`` reads -3.75 GHz
-against at least 2 GHz. The transistors' balun resonance falls to 60 GHz, and
+The balun primary fault (``tests/faults/balun_primary_typo.patch``, 42 pH for
+32 pH) moves the model's balun load peak to 57.5 GHz and its stage-one load
+peak to 65 GHz at tt, so the project row ``model_stagger`` reads -7.5 GHz
+against at least 2 GHz. The transistors' balun resonance falls to 58.5 GHz, and
 the model still agrees with them on the peak gain to 0.11 dB, which is why the
 resonance rows are there (fault runs of ``signoff run signoff/lna.toml``).
 
@@ -629,6 +629,15 @@ Each entry gives what was seen, its cause and the fix.
   ``tests/test_measure_noise.py`` had no such parameter and ngspice stopped.
   The stand-in now takes it.
 
+* **ngspice crashed on the coupled routes.** With the route couplings in,
+  the ``breakdown`` bench stopped with a segmentation fault in ngspice 45 at
+  three crossings, on the DC sweep that follows an ``alter``. The same deck
+  ran with the couplings commented out, and with ``indverbosity=0``, which
+  turns off ngspice's check of each coupled-inductor system and gave
+  identical ``sparams`` output at fast_cold. ``signoff/lna.toml`` sets it for
+  every run, and ``layout/routes.py`` checks that the routes' inductance
+  matrix is positive definite when it writes the couplings.
+
 First circuit
 -------------
 
@@ -695,7 +704,8 @@ its ringing is ``tone`` with the same setting (``signoff sim signoff/lna.toml
 tone --corner fast_cold --at routes=1.5``). The first row is the datasheet
 run. The cascode base was raised by setting the Lb2 strap to 7.6 pH in a copy
 of the project and running ``sparams`` and ``tone`` at fast_cold with routes
-at 1.0 and 1.5; the ripple then read 2.04 dB and S11 -8.74 dB at 1.0.
+at 1.0 and 1.5. With routes at 1.0 the ripple then read 2.04 dB and S11
+-8.74 dB.
 
 Crossings
 ---------
@@ -706,24 +716,30 @@ slow_cold, at fast_cold moved to 85 C and 1.425 V, and at the two corners of
 wcs res and cap at 1.575 V and -20 C, ss HBT with bcs res and cap at 1.425 V
 and 85 C). Every binding row was met. The closest were:
 
-* noise figure 5.45 dB (ss HBT with bcs passives),
-* test-mode error 1.41 dB (ss HBT with bcs passives),
-* loading by the test blocks 0.288 dB (ss HBT with bcs passives), the
-  closest of all to its limit of 0.3 dB,
-* power 19.02 mW at 1.575 V (ff HBT with wcs passives, outside the tt-only row),
-* K with every route raised by half 2.85 (ff HBT with wcs passives),
-* Q3's peak VCE under a -25 dBm tone 1.444 V, 0.26 V below its base-current
-  reversal (ff HBT with wcs passives).
+* noise figure 5.51 dB (ss HBT with bcs passives),
+* test-mode error 1.43 dB (ss HBT with bcs passives),
+* loading by the test blocks 0.176 dB (ss HBT with bcs passives), against
+  its limit of 0.3 dB,
+* power 18.98 mW at 1.575 V (ff HBT with wcs passives, outside the tt-only row),
+* K with every route raised by half 4.13 (ff HBT with wcs passives),
+* Q3's peak VCE under a -25 dBm tone 1.422 V, 0.28 V below its base-current
+  reversal at 1.703 V (ff HBT with wcs passives).
 
-The ``breakdown`` bench failed at fast and hot at 1.425 V, because its VBE
-sweep started at 0.8 V and Q3's bias there needs 0.800 V at 85 C. The sweep
-now starts at 0.6 V, and the rerun at that crossing gives a peak of 1.299 V
-against a reversal at 1.714 V.
+In ``make crossings`` the ``breakdown`` bench crashed in ngspice at three of
+the four crossings (see Design failures). With the simulator's check of the
+coupled inductors turned off it ran at all four (``signoff sim
+crossings/lna.toml breakdown`` at the three corners and at fast_cold moved to
+85 C and 1.425 V), and those runs give the figure above and a peak of
+1.284 V against a reversal at 1.714 V at fast and hot at 1.425 V. An earlier
+version of the bench failed at that crossing because its VBE sweep started
+at 0.8 V and Q3's bias there needs 0.800 V at 85 C, so the sweep starts at
+0.6 V.
 
-The two resonance rows hold at tt only, and the crossings run them too. They
-read outside their windows at fast and hot (stage one 60.5 GHz, balun
-69.25 GHz), as the corners move both tanks together. At ff HBT with wcs
-passives the largest impedance at ``c2`` moved to a second peak near 77 GHz.
+The two resonance rows hold at tt only, and the crossings run them too.
+Stage one reads outside its window at fast and hot (60.5 GHz) and the balun
+at slow_cold (62 GHz), as the corners move both tanks together. At ff HBT
+with wcs passives the largest impedance at ``c2`` moved to a second peak near
+77 GHz.
 None of these is a row of the specification, and the gain and ripple rows at
 the same corners were met.
 

@@ -30,45 +30,51 @@ Every figure below is from `signoff run signoff/lna.toml` on this tree, with `ln
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Gain, lowest 57 to 64 GHz (dB) | at least 10 | 17.40 | 12.74 | 15.27 | 18.72 |
-| Gain ripple (dB) | at most 3 | 0.92 | 1.95 | 1.77 | 2.30 |
-| Noise figure, highest (dB) | at most 6.5 | 3.90 | 5.47 | 3.90 | 2.86 |
-| S11, highest (dB) | at most -7 | -14.20 | -9.99 | -10.93 | -9.72 |
-| K, lowest 1 to 100 GHz | above 1 | 9.12 | 14.74 | 10.46 | 5.85 |
-| Delta, highest 1 to 100 GHz | below 1 | 0.914 | 0.911 | 0.914 | 0.916 |
-| Supply power (mW) | at most 20, tt | 17.98 |  |  |  |
-| Test-mode gain error (dB) | at most 2 | 0.34 | 0.23 | 0.15 | 0.84 |
-| Loading by disabled test blocks (dB) | at most 0.3 | 0.210 | 0.171 | 0.163 | 0.215 |
-| Q1 VCE (V) | at least 0.4 | 0.661 | 0.634 | 0.549 | 0.696 |
-| Tone gain in transient, 60.5 GHz (dB) | at least 10 | 18.31 | 14.11 | 16.61 | 20.78 |
-| Ringing in the quiet interval (mV, project row) | at most 1 | 0.032 | 0.153 | 0.177 | 0.011 |
+| Gain, lowest 57 to 64 GHz (dB) | at least 10 | 17.31 | 12.69 | 15.23 | 19.14 |
+| Gain ripple (dB) | at most 3 | 0.87 | 1.86 | 1.62 | 1.73 |
+| Noise figure, highest (dB) | at most 6.5 | 3.94 | 5.53 | 3.95 | 2.90 |
+| S11, highest (dB) | at most -7 | -15.16 | -10.92 | -12.40 | -9.65 |
+| K, lowest 1 to 100 GHz | above 1 | 11.46 | 17.25 | 12.61 | 7.64 |
+| Delta, highest 1 to 100 GHz | below 1 | 0.910 | 0.908 | 0.910 | 0.912 |
+| Supply power (mW) | at most 20, tt | 17.95 |  |  |  |
+| Test-mode gain error (dB) | at most 2 | 0.37 | 0.18 | 0.15 | 0.85 |
+| Loading by disabled test blocks (dB) | at most 0.3 | 0.072 | 0.045 | 0.034 | 0.095 |
+| Q1 VCE (V) | at least 0.4 | 0.661 | 0.635 | 0.549 | 0.697 |
+| Tone gain in transient, 60.5 GHz (dB) | at least 10 | 18.15 | 13.98 | 16.44 | 20.74 |
+| Ringing in the quiet interval (mV, project row) | at most 1 | 0.032 | 0.153 | 0.177 | 0.010 |
 | Q3 VCE (V, project row) | at most 1.4 | 1.181 | 1.142 | 1.166 | 1.218 |
 | Stage-one load resonance (GHz, project row) | 55 to 59, tt | 58.5 |  |  |  |
-| Balun resonance (GHz, project row) | 63 to 68, tt | 66.5 |  |  |  |
-| K with every core route raised by half (project row) | above 1, fast_cold | | | | 2.77 |
+| Balun resonance (GHz, project row) | 63 to 68, tt | 64.5 |  |  |  |
+| K with every core route raised by half (project row) | above 1, fast_cold | | | | 3.99 |
+| Gain, lowest, every core route at 0.7 and 1.4 times (dB, project row) | at least 10, slow_hot | | 12.67 (0.7) | | |
+| Gain ripple, every core route at 0.7 and 1.4 times (dB, project row) | at most 3, slow_hot and fast_cold | | 2.37 (1.4) | | 2.21 (0.7) |
+| S11, highest, every core route at 0.7 and 1.4 times (dB, project row) | at most -7, slow_hot and fast_cold | | -9.46 (1.4) | | -9.42 (1.4) |
+| Noise figure, highest, every core route at 0.7 and 1.4 times (dB, project row) | at most 6.5, slow_hot | | 5.57 (0.7) | | |
+
+The last four rows hold every core route at 0.7 and at 1.4 times its computed value, the two ends of the closed form's error. Each gives the worse of the two at its corner, with that scale in brackets.
 
 The mismatch rows, with fixed seeds, in the same run:
 
 | Row | Corner | Samples | Range | Limit |
 |---|---|---|---|---|
-| Gain, lowest (dB) | tt | 20 | 16.05 to 17.75 | at least 10 |
-| Gain, lowest (dB, project row) | slow_hot | 20 | 11.30 to 13.59 | at least 10 |
-| Test-mode gain error (dB) | tt | 8 | 0.17 to 0.50 | at most 2 |
-| Test-mode gain error (dB, project row) | fast_cold | 8 | 0.69 to 0.98 | at most 2 |
-| Q1 VCE (V) | slow_cold | 20 | 0.531 to 0.559 | at least 0.4 |
+| Gain, lowest (dB) | tt | 20 | 16.05 to 17.88 | at least 10 |
+| Gain, lowest (dB, project row) | slow_hot | 20 | 11.30 to 13.50 | at least 10 |
+| Test-mode gain error (dB) | tt | 8 | 0.20 to 0.53 | at most 2 |
+| Test-mode gain error (dB, project row) | fast_cold | 8 | 0.70 to 1.00 | at most 2 |
+| Q1 VCE (V) | slow_cold | 20 | 0.531 to 0.560 | at least 0.4 |
 | Q3 VCE (V) | fast_cold | 20 | 1.141 to 1.289 | at most 1.4 |
-| Noise figure, highest (dB) | slow_hot | 20 | 5.39 to 5.63 | at most 6.5 |
+| Noise figure, highest (dB) | slow_hot | 20 | 5.42 to 5.70 | at most 6.5 |
 
 The Verilog-A model (`model/lna.va`) is fitted by its bench to block runs on the extracted core at each corner, in the same run. Its rows:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Peak gain, model less transistors (dB) | at most 1 | 0.160 | 0.006 | 0.073 | 0.159 |
-| Input 1 dB compression, 60.5 GHz (dBm, stretch, model) | at least -25 | -17.4 | -15.5 | -17.6 | -18.9 |
-| Noise-figure spread 57 to 64 GHz (dB, stretch, model) | at most 1 | 0.42 | 0.80 | 0.48 | 0.26 |
-| Balun load peak less stage-one load peak (GHz, project row, model) | at least 2, tt | 6.5 |  |  |  |
+| Peak gain, model less transistors (dB) | at most 1 | 0.063 | 0.132 | 0.079 | 0.110 |
+| Input 1 dB compression, 60.5 GHz (dBm, stretch, model) | at least -25 | -17.0 | -15.2 | -17.3 | -18.5 |
+| Noise-figure spread 57 to 64 GHz (dB, stretch, model) | at most 1 | 0.43 | 0.81 | 0.53 | 0.25 |
+| Balun load peak less stage-one load peak (GHz, project row, model) | at least 2, tt | 4.0 |  |  |  |
 
-On the transistors at tt, `make compression` gives an input 1 dB compression point of -15.2 dBm, so the model's figure is conservative.
+On the transistors at tt, `make compression` gives an input 1 dB compression point of -14.8 dBm, so the model's figure is conservative.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics as min, typical and max, the tester procedure, and how to compile and use the model. The plots are from `make plots` at the four corners, on the extracted core.
 
