@@ -96,11 +96,11 @@ worst ripple plus half the worst noise figure and a small weight on the worst
 S11, with penalties below 13 dB of gain, above 5.6 dB of noise figure, above
 -10 dB of S11 and outside the resonance windows. The best point was rounded
 to Lg 164 pH, Le1 22 pH, Lint 29 pH, Ld1 38.5 pH, Le3 15.5 pH and a 29 pH
-primary, which ``netlist/coils.sp`` holds. The outlines and so the feeds
+primary, which held until the re-centre below. The outlines and so the feeds
 follow the windings, so the route file was written again from them. The room
 went to the noise figure at slow_hot (5.47 dB against 5.55 dB before the
 redraw) and to S11 at fast_cold (-9.72 dB against -9.70 dB). The gain at
-slow_hot fell from 12.93 dB to 12.74 dB (datasheet run).
+slow_hot fell from 12.93 dB to 12.74 dB (datasheet run of that tree).
 
 **Re-centre on the corrected routes.** With the pair mutuals and the route
 couplings in, the coils as signed off gave a gain of 12.92 dB at slow_hot, a
@@ -769,17 +769,19 @@ model       20.9
 compression 19.5
 =========== ============
 
-``bash .ci/run`` on a clean clone with an empty HOME took 4 min 28 s of wall
-time on 8 cores (16 min 49 s of user CPU). It sets up the venv, draws the
-layout, compiles the model, runs 347 tests, then ``signoff run`` on
-``lna.toml`` (SIGNOFF PASS, with the six fault entries) and on
-``lna_core.toml`` (SIGNOFF PASS). The new mismatch rows at slow_hot and
-fast_cold and the routes raised by half added about a minute.
+``bash .ci/run`` on a clean clone with an empty HOME took 4 min 29 s of wall
+time on 8 cores (user CPU not recorded). It sets up the venv, draws the
+layout, compiles the model, runs 403 tests, then ``signoff run`` on
+``lna.toml`` (SIGNOFF PASS, 30 rows with the four rows across the route
+error, and the six fault entries) and on ``lna_core.toml`` (SIGNOFF PASS).
+The table of that run is identical to the sign-off run that the README and
+the datasheet quote. The CPU seconds above are from the tree before the
+routes carried their mutuals, and were not run again.
 
 Departures from the plan
 ------------------------
 
-* ``Ct`` is 7.4 um square, not 8.8 um, with a 29 pH primary. The smaller
+* ``Ct`` is 7.4 um square, not 8.8 um, with a 32 pH primary. The smaller
   share of cmim in the tank holds the ripple at the slow and fast corners of
   the extracted core.
 * The balun centre tap returns through its feed to a ``vss`` terminal of the
