@@ -213,8 +213,8 @@ four corners, without mismatch, which we call the datasheet run::
 In that run, as in ``signoff run signoff/lna.toml``, the cores ``lna_core`` and
 ``reference_core`` are simulated as Magic extracted them (capacitance only),
 and the wiring inductance inside the core, which extraction leaves out, is
-computed from the drawing by ``make layout`` and carried by the coil and
-balun models as series routes. The coils and the balun are schematic models by
+computed from the drawing by ``make layout``, with the mutual coupling between
+those routes, and carried by the coil and balun models as series routes. The coils and the balun are schematic models by
 design. This is why signoff labels every row "met on the schematic" and gives
 "schematic" as the netlist in its values table, although the cells of each run
 folder open with "lna_core, extracted by Magic". Every figure below is

@@ -127,9 +127,6 @@ class Routes:
             self.reasons.setdefault(net, set()).add(left_out)
         return bar
 
-    def bars(self):
-        return [bar for net in sorted(self.carried) for bar in self.carried[net]]
-
     def inductances(self):
         return {net: route_inductance(bars) for net, bars in self.carried.items()}
 
