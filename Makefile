@@ -8,7 +8,7 @@ RUNS := build/signoff
 # numpy would start a thread for every core on import
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test model typical plots touchstone sizing layout floorplan detector stages drift breakdown compression crossings detector-k coupler-table cputime retune em-route clean
+.PHONY: setup test model typical plots touchstone sizing layout floorplan detector stages drift breakdown compression crossings detector-k coupler-table cputime retune em-route em-balun clean
 
 # SET-UP
 setup: .venv/done
@@ -52,16 +52,18 @@ sizing: setup
 	$(PYTHON) sizing/tables.py
 	$(PYTHON) sizing/size.py
 
-# CORE LAYOUT
+# CORE AND BALUN LAYOUT
 # Also writes build/layout/routes.sp, the core routes and coil feeds that
 # netlist/coils.sp reads.
 layout: setup
 	$(PYTHON) layout/lna_core.py build/gds
+	$(PYTHON) layout/balun.py build/gds
 
-# FLOOR PLAN OF THE WHOLE AMPLIFIER AND PICTURE OF THE CORE
+# FLOOR PLAN OF THE WHOLE AMPLIFIER AND PICTURES OF THE CORE AND THE BALUN
 floorplan: setup
 	$(PYTHON) layout/lna_core.py build/gds --floorplan doc/plots/floorplan.png
 	$(PYTHON) tools/layout_png.py build/gds/lna_core.gds lna_core doc/plots/layout.png
+	$(PYTHON) layout/balun.py build/gds --picture doc/plots/balun.png
 
 # UNLOCKED BENCHES AT FOUR CORNERS
 # Each corner's figures are in build/signoff/lna.sim.BENCH/spec/BENCH/CORNER/post.log.
@@ -130,6 +132,13 @@ retune: setup layout
 
 em-route: .venv-em/done
 	.venv-em/bin/python layout/em_route.py build/em_route
+
+# EM SOLVE OF THE DRAWN BALUN, OUTSIDE CI
+# Solves the balun of layout/balun.py with a port on the primary and on each secondary
+# half, and writes netlist/balun_em.sp for the balun model. About 5 minutes and 10 GB
+# on 4 threads.
+em-balun: .venv-em/done
+	.venv-em/bin/python layout/em_balun.py build/em_balun
 
 cputime: setup layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tools/cputime.py tt $(LOCKED_BENCHES) detector stage1 stage2 breakdown model compression

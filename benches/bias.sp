@@ -1,6 +1,7 @@
 * LNA bias: start-up from a supply ramp, normal mode
 .param vdd=1.5
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -18,7 +19,7 @@ rloadp outp 0 50
 rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 .control
 * Stage currents are the emitter currents in Le1 and Le3, outside the drawn core.

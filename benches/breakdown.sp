@@ -2,6 +2,7 @@
 .param vdd=1.5
 .param ftone=60.5e9
 .param routes=1
+.param balun_dk=0
 * -25 dBm available from 50 ohm is an EMF of sqrt(8*50*10^-5.5) = 35.57 mV
 .param emf=35.57e-3
 .include ../netlist/lna.sp
@@ -25,7 +26,7 @@ rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
 rtx tx 0 50
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 * Q3 PAIR ALONE
 * Two npn13G2 Nx=4 as in stage two, for the IB against VCE sweep

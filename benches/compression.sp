@@ -3,6 +3,7 @@
 .param ftone=60.5e9
 .param emf=11.247e-3
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -24,7 +25,7 @@ rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
 rtx tx 0 50
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 .control
 set wr_singlescale

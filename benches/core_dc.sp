@@ -1,6 +1,7 @@
 * Drawn core supply current at DC, normal mode, with its coils and the balun
 .param vdd=1.5
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna_core.sp
 .include ../netlist/coils.sp
 .include bondwire.sp
@@ -19,7 +20,7 @@ xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn tx te det detref vd
 
 * COILS
 * at DC each coil is its winding and route resistance
-xcoils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd 0 coils routes={routes}
+xcoils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd 0 coils routes={routes} balun_dk={balun_dk}
 
 .control
 op

@@ -3,6 +3,7 @@
 .param ftone=60.5e9
 .param amplitude=40e-3
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -29,7 +30,7 @@ rloadp outp 0 50
 cloadp outp 0 20f
 rloadn outn 0 50
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 .control
 set wr_singlescale

@@ -5,6 +5,7 @@
 .param ftone=60.5e9
 .param tone=0
 .param routes=1
+.param balun_dk=0
 * -10 dBm available from 50 ohm is an EMF of 0.2 V
 .param emf=0.2
 .param tedelta=0
@@ -32,7 +33,7 @@ rloadp outp 0 {rload}
 rloadn outn 0 {rload}
 cloadp outp 0 20f
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 * DIE TEMPERATURE
 * dietemp reads the temperature of each run in op, tran and ac alike, because its

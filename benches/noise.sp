@@ -1,6 +1,7 @@
 * LNA added noise from a noiseless 50 ohm source and a noiseless 100 ohm load
 .param vdd=1.5
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -21,7 +22,7 @@ cloadp outp 0 20f
 cloadn outn 0 20f
 vtx sourcetx 0 0
 rtx sourcetx tx 50
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 .control
 set wr_singlescale

@@ -2,6 +2,7 @@
 .param vdd=1.5
 .param temode=0
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -23,7 +24,7 @@ rport3 source3 outn 50
 cloadn outn 0 20f
 vtx sourcetx 0 0
 rtx sourcetx tx 50
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 .control
 set wr_singlescale

@@ -1,6 +1,7 @@
 * Stage two in the assembled amplifier with c2 driven from a low impedance: gain to the output and the load impedance at c3
 .param vdd=1.5
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include bondwire.sp
 
@@ -20,7 +21,7 @@ cloadp outp 0 20f
 cloadn outn 0 20f
 * The core and its coils as in lna, so that c2 and c3 are nodes of this deck
 xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn tx te det detref vdd 0 lna_core
-xcoils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd 0 coils routes={routes}
+xcoils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd 0 coils routes={routes} balun_dk={balun_dk}
 
 * DRIVE AT C2
 * 100 pF is 0.03 ohm at 57 GHz, so c2 follows the drive and keeps its own DC level.

@@ -1,6 +1,7 @@
 * LNA loading by the disabled test blocks: lna against the same circuit without them
 .param vdd=1.5
 .param routes=1
+.param balun_dk=0
 .include ../netlist/lna.sp
 .include ../netlist/reference_core.sp
 .include bondwire.sp
@@ -8,9 +9,9 @@
 * REFERENCE WITHOUT TEST BLOCKS
 * Line for line the top level, less the test pins, around the core drawn without
 * its test blocks.
-.subckt reference rfin outp outn vdd vss routes=1
+.subckt reference rfin outp outn vdd vss routes=1 balun_dk=0
 xcore rfin g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd vss reference_core
-xcoils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd vss coils routes={routes}
+xcoils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd vss coils routes={routes} balun_dk={balun_dk}
 .ends reference
 
 vsupply supply 0 {vdd}
@@ -27,7 +28,7 @@ rloadp outp 0 50
 rloadn outn 0 50
 cloadp outp 0 20f
 cloadn outn 0 20f
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 * REFERENCE
 vsupplyref supplyref 0 {vdd}
@@ -39,7 +40,7 @@ rloadpref outpref 0 50
 rloadnref outnref 0 50
 cloadpref outpref 0 20f
 cloadnref outnref 0 20f
-xreference rfinref outpref outnref vddref 0 reference routes={routes}
+xreference rfinref outpref outnref vddref 0 reference routes={routes} balun_dk={balun_dk}
 
 .control
 ac lin 29 57e9 64e9

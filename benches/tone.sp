@@ -2,6 +2,7 @@
 .param vdd=1.5
 .param temode=0
 .param routes=1
+.param balun_dk=0
 .param ftone=60.5e9
 .param tquiet=8n
 .param tstop=11n
@@ -29,7 +30,7 @@ cloadp outp 0 20f
 cloadn outn 0 20f
 vtx sourcetx 0 0
 rtx sourcetx tx 50
-xdut rfin outp outn tx te det detref vdd 0 lna routes={routes}
+xdut rfin outp outn tx te det detref vdd 0 lna routes={routes} balun_dk={balun_dk}
 
 .control
 set wr_singlescale

@@ -23,12 +23,14 @@ class Coil:
 @dataclass
 class Balun:
     name: str
-    primary: float
+    primary: float            # winding inductances, to weigh the feeds
     secondary: float
     ends_primary: tuple
     ends_secondary: tuple
     centre: str
-    turns: tuple = (1, 2)     # primary, secondary
+    size: tuple               # drawn width and height, leads included
+    landings: tuple           # primary and secondary lead centres from the drawing's left edge
+    pitches: tuple            # lead pitch of the primary and of the secondary pair
     trace: float = 3.0
 
 
@@ -226,33 +228,27 @@ def _place_balun(result, balun, clearance):
         raise ValueError(f"{balun.name}: both windings must land on the top edge")
     if balun.centre not in terminals or terminals[balun.centre][0] != "top":
         raise ValueError(f"{balun.name}: centre tap {balun.centre!r} is not a top-edge terminal")
+    if secondary_mid <= primary_mid:
+        raise ValueError(f"{balun.name}: primary ends must lie left of the secondary ends")
 
-    # The secondary sets the outline and the primary sits inside it.
-    side_length = spiral_outer(balun.secondary, balun.turns[1], balun.trace, TURN_SPACING)
-    if spiral_outer(balun.primary, balun.turns[0], balun.trace, TURN_SPACING) > side_length:
-        raise ValueError(f"{balun.name}: primary is larger than the secondary")
-
-    # primary pair on the left part, secondary pair on the right part
-    primary_half = balun.trace + primary_gap / 2
-    secondary_half = balun.trace + secondary_gap / 2
-    closest = primary_half + secondary_half + TURN_SPACING
-    widest = side_length - primary_half - secondary_half
-    if secondary_mid - primary_mid < closest:
-        raise ValueError(f"{balun.name}: primary ends must lie left of the secondary ends, "
-                         f"with room for both feeds")
-    if widest < closest:
-        raise ValueError(f"{balun.name}: the two feeds do not fit side by side on the outline")
+    # The drawn leads must sit at the pitch of the feeds that meet them.
+    for part, gap, pitch in (("primary", primary_gap, balun.pitches[0]),
+                             ("secondary", secondary_gap, balun.pitches[1])):
+        if abs(balun.trace + gap - pitch) > 0.01:
+            raise ValueError(f"{balun.name}: {part} leads are drawn at {pitch} um, "
+                             f"the core terminals need {balun.trace + gap:.3f} um")
     tap = terminals[balun.centre][1]
-    if abs(tap - secondary_mid) + balun.trace / 2 + TURN_SPACING > secondary_gap / 2:
-        raise ValueError(f"{balun.name}: centre tap {balun.centre!r} does not fit between "
-                         f"the secondary feeds")
+    if abs(tap - secondary_mid) > 0.01:
+        raise ValueError(f"{balun.name}: centre tap {balun.centre!r} is not midway between "
+                         f"the secondary terminals, where the drawn tap lands")
 
-    # Where the terminals are further apart than the outline allows, the shortfall is
-    # taken up by jogs. Feeds are weighed against their own windings, because the same
-    # feed upsets the smaller primary more.
-    shortfall = max(0.0, secondary_mid - primary_mid - widest)
+    # The drawing fixes how far apart the two windings land, and jogs take up the
+    # rest. Feeds are weighed against their own windings, because the same feed upsets
+    # the smaller primary more.
+    drawn_apart = balun.landings[1] - balun.landings[0]
+    shortfall = secondary_mid - primary_mid - drawn_apart
     best = None
-    for step in range(BALUN_SHIFTS if shortfall > 0 else 1):
+    for step in range(BALUN_SHIFTS if abs(shortfall) > 1e-9 else 1):
         primary_shift = shortfall * step / (BALUN_SHIFTS - 1)
         primary_landing = primary_mid + primary_shift
         secondary_landing = secondary_mid - (shortfall - primary_shift)
@@ -267,15 +263,19 @@ def _place_balun(result, balun, clearance):
             "secondary": _pair_feed(_route("top", width, height, secondary_mid, secondary_landing, out),
                                     balun.trace, secondary_gap),
         }
+        if not all(first.box().separation(second.box()) >= TURN_SPACING - 1e-9
+                   for first in feeds["primary"][0] for second in feeds["secondary"][0]):
+            continue
         score = feeds["primary"][1] / balun.primary + feeds["secondary"][1] / balun.secondary
         if best is None or score < best[0] - 1e-12:
-            lowest = secondary_landing + secondary_half - side_length
-            highest = primary_landing - primary_half
-            best = (score, (lowest + highest) / 2, out, secondary_landing - secondary_mid, feeds)
+            left = primary_landing - balun.landings[0]
+            best = (score, left, out, secondary_landing - secondary_mid, feeds)
+    if best is None:
+        raise ValueError(f"{balun.name}: the primary and secondary feeds cross wherever the balun sits")
     _, left, out, secondary_shift, feeds = best
 
-    box = Box(left, height + out, left + side_length, height + out + side_length)
-    result.outlines[balun.name] = Outline(balun.name, box, "balun", balun.turns)
+    box = Box(left, height + out, left + balun.size[0], height + out + balun.size[1])
+    result.outlines[balun.name] = Outline(balun.name, box, "balun", (1, 2))
     result.labels[balun.name] = f"{balun.primary * 1e12:.0f}:{balun.secondary * 1e12:.0f} pH"
     for part, (bars, henries) in feeds.items():
         result.feeds[f"{balun.name} {part}"] = bars

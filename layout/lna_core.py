@@ -8,6 +8,7 @@ from pathlib import Path
 
 import gdstk
 
+import balun
 import floorplan
 import routes
 
@@ -25,7 +26,7 @@ XRD1 = (2.0, 5.9)
 XCC = 14.0
 XRCH3 = (0.5, 2.6)
 XQ3_NX = 4                # xq3a and xq3b
-XCT = 7.4
+XCT = 6.0
 XRDROP = (10.0, 1.75)
 XCDEC = 30.0
 XRREF1 = (2.0, 7.0)
@@ -1049,16 +1050,34 @@ def windings(coils):
     """Winding inductances in henries by coil instance, read from the coils netlist."""
     values = {}
     for line in coils.read_text().splitlines():
-        match = re.match(r"x(\w+)\s.*\b(?:coil\s+l|balun\s+lp)=([\d.]+)p", line)
+        match = re.match(r"x(\w+)\s.*\bcoil\s+l=([\d.]+)p", line)
         if match:
             values[match.group(1)] = float(match.group(2)) * 1e-12
-    if len(values) != 7:
-        raise ValueError(f"{coils} gives windings for {sorted(values)}, not the six coils and the balun")
+    if len(values) != 6:
+        raise ValueError(f"{coils} gives windings for {sorted(values)}, not the six coils")
     return values
 
 
-def floor_plan(core, coils_netlist):
+def balun_solved(path):
+    """The balun parameters that the EM solve of the drawn balun wrote, in henries."""
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.param\s+(balun_\w+)\s*=\s*([-+\d.eE]+)(p?)\s*$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2)) * (1e-12 if match.group(3) else 1.0)
+    missing = {"balun_lp", "balun_lhalf", "balun_k", "balun_khalf"} - set(values)
+    if missing:
+        raise ValueError(f"{path} gives no {', '.join(sorted(missing))}")
+    return values
+
+
+def floor_plan(core, coils_netlist, solved=ROOT / "netlist/balun_em.sp"):
     values = windings(coils_netlist)
+    drawn = balun.draw()
+    em = balun_solved(solved)
+    (p1, _), (p2, _) = drawn.terminals["p1"], drawn.terminals["p2"]
+    (outp, _), (tap, _), (outn, _) = (drawn.terminals[net] for net in ("outp", "ct", "outn"))
+    secondary = 2 * em["balun_lhalf"] * (1 + em["balun_khalf"])
     coils = [
         floorplan.Coil("lg", values["lg"], ("g1", "b1"), turns=2, trace=COIL_TRACE),
         floorplan.Coil("le1", values["le1"], ("vss_e1", "e1"), trace=COIL_TRACE),
@@ -1066,8 +1085,9 @@ def floor_plan(core, coils_netlist):
         floorplan.Coil("lb2", values["lb2"], ("vcas", "b2"), turns=0, trace=COIL_TRACE),
         floorplan.Coil("ld1", values["ld1"], ("vdd", "c2"), trace=COIL_TRACE),
         floorplan.Coil("le3", values["le3"], ("e3", "vss_e3"), trace=COIL_TRACE),
-        floorplan.Balun("balun", values["balun"], 4 * values["balun"], ("c3", "vdd3"), ("outp", "outn"), "vss_ct",
-                        trace=COIL_TRACE),
+        floorplan.Balun("balun", em["balun_lp"], secondary, ("c3", "vdd3"), ("outp", "outn"), "vss_ct",
+                        size=(drawn.width, drawn.height), landings=((p1 + p2) / 2, tap),
+                        pitches=(p2 - p1, outn - outp), trace=COIL_TRACE),
     ]
     return floorplan.plan(core.width, core.top, core.edges, coils)
 

@@ -1,14 +1,18 @@
 * 1:2 centre-tapped transformer balun with Q = 12 at 60.5 GHz in each winding,
 * feeds included, read with the other windings open. The loss is all in series,
 * because a shunt across one winding would load the others through the coupling.
-* The secondary halves are sized so that the whole secondary is four times the
-* primary inductance, so the impedance ratio is 1:4 whatever their own coupling.
-* The primary has a feed at each end, because the tank that Ct closes at the
-* core's c3 and vdd3 terminals runs through both. The centre tap reaches its
-* ground terminal through a feed of its own.
-.subckt balun p1 p2 outp outn ct vss lp=30p k=0.75 khalf=0.6 feed=6p feedsec=6p feedct=2p
+* The winding inductances and the couplings are those of the EM solve of the drawn
+* balun (layout/balun.py), which make em-balun writes into balun_em.sp. The
+* primary has a feed at each end, because the tank that Ct closes at the core's c3
+* and vdd3 terminals runs through both. The centre tap reaches its ground terminal
+* through a feed of its own. dk moves every coupling by the same amount, so that
+* the rows can be held below the solved coupling.
+.include balun_em.sp
+
+.subckt balun p1 p2 outp outn ct vss dk=0 feed=6p feedsec=6p feedct=2p
 .param w0 = {2*3.14159265*60.5e9}
-.param lh = {2*lp/(1+khalf)}
+.param lp = {balun_lp}
+.param lh = {balun_lhalf}
 .param wholep = {lp + 2*feed}
 .param wholeh = {lh + feedsec}
 
@@ -45,9 +49,9 @@ lfeedct mid nct {feedct}
 rfeedct nct ct {w0*feedct/12}
 
 * COUPLING
-kps1 lpri lsec1 {k}
-kps2 lpri lsec2 {k}
-kss lsec1 lsec2 {khalf}
+kps1 lpri lsec1 {balun_k+dk}
+kps2 lpri lsec2 {balun_k+dk}
+kss lsec1 lsec2 {balun_khalf+dk}
 
 * WINDING CAPACITANCE
 cwind1 np1 no 4f

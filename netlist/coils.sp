@@ -2,12 +2,13 @@
 * the coupling between those routes and each coil's feed come from the drawing,
 * because extraction gives capacitance only, and make layout writes them. Each
 * route has the Q of 12 of the coils, so the whole of each coil path does.
-* routes scales every core route and keeps its couplings.
+* routes scales every core route and keeps its couplings, and balun_dk moves
+* every coupling of the balun.
 .include coil.sp
 .include balun.sp
 .include ../build/layout/routes.sp
 
-.subckt coils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd vss routes=1
+.subckt coils g1 b1 e1 c1 e2 b2 vcas c2 cc e3 c3 vdd3 outp outn vdd vss routes=1 balun_dk=0
 .param w0 = {2*3.14159265*60.5e9}
 
 * INPUT MATCH
@@ -46,24 +47,25 @@ lrc2 c2 mc2 {routes*route_c2}
 rrc2 mc2 nld1 {routes*route_c2*w0/12}
 lrcc cc mcc {routes*route_cc}
 rrcc mcc nld1 {routes*route_cc*w0/12}
-xld1 nvdd nld1 vss coil l=37.5p feed={feed_ld1}
+xld1 nvdd nld1 vss coil l=33p feed={feed_ld1}
 
 * STAGE TWO
-* With its 11 pH return to the plane, 16.5 pH sets the stage-two gain against
+* With its 11 pH return to the plane, 17.25 pH sets the stage-two gain against
 * its slow_hot margin
 lre3 e3 me3 {routes*route_e3}
 rre3 me3 ne3 {routes*route_e3*w0/12}
 lrvss_e3 vss mvss_e3 {routes*route_vss_e3}
 rrvss_e3 mvss_e3 nvsse3 {routes*route_vss_e3*w0/12}
-xle3 ne3 nvsse3 vss coil l=16.5p feed={feed_le3}
-* with Ct the primary resonates near 64.5 GHz, loaded by 25 ohm from the 100 ohm load
+xle3 ne3 nvsse3 vss coil l=17.25p feed={feed_le3}
+* with Ct and its winding capacitance the primary resonates near 64.5 GHz, loaded
+* through the drawn coupling by the 100 ohm load
 lrc3 c3 mc3 {routes*route_c3}
 rrc3 mc3 nc3 {routes*route_c3*w0/12}
 lrvdd3 vdd3 mvdd3 {routes*route_vdd3}
 rrvdd3 mvdd3 nvdd3 {routes*route_vdd3*w0/12}
 lrvss_ct vss mvss_ct {routes*route_vss_ct}
 rrvss_ct mvss_ct nvssct {routes*route_vss_ct*w0/12}
-xbalun nc3 nvdd3 outp outn nvssct vss balun lp=32p k=0.75 khalf=0.6 feed={feed_balun_primary}
+xbalun nc3 nvdd3 outp outn nvssct vss balun dk={balun_dk} feed={feed_balun_primary}
 + feedsec={feed_balun_secondary} feedct={feed_balun_centre}
 
 * ROUTE COUPLING

@@ -17,7 +17,7 @@ xq3b c3 b3 e3 vss npn13G2 Nx=4
 * BALUN TANK
 * Ct resonates the primary near 64 GHz. It is placed at the c3 and vdd3 terminals,
 * so the tank loop is the balun with its two feeds.
-xct c3 vdd3 cap_cmim w=7.4u l=7.4u
+xct c3 vdd3 cap_cmim w=6u l=6u
 * The primary's AC ground, at the vdd3 terminal on the local ground. About 0.6 pF
 * is 4 ohm at 60 GHz.
 xcdect vdd3 vss cap_cmim w=20u l=20u

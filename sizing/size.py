@@ -366,7 +366,8 @@ def _read(path):
 
 
 WINDINGS = (("lg", "xlg", "l"), ("le1", "xle1", "l"), ("lint", "xlint", "l"), ("lb2", "xlb2", "l"),
-            ("ld1", "xld1", "l"), ("le3", "xle3", "l"), ("lp", "xbalun", "lp"))
+            ("ld1", "xld1", "l"), ("le3", "xle3", "l"))
+SOLVED = "balun_em.sp"  # the balun's windings and couplings, from the EM solve of its drawing
 
 
 def _included(statement, path):
@@ -412,7 +413,12 @@ def coil_values(path):
     for key, name, inductance in WINDINGS:
         values[key] = instance_parameter(text, name, inductance, path.name, parameters)
         feeds[key] = instance_parameter(text, name, "feed", path.name, parameters)
-    values["k"] = instance_parameter(text, "xbalun", "k", path.name, parameters)
+    solved = global_parameters(_read(path.parent / SOLVED), SOLVED)
+    for key, name in (("lp", "balun_lp"), ("k", "balun_k")):
+        if name not in solved:
+            raise SizingError(f"{SOLVED} gives no {name}")
+        values[key] = solved[name]
+    feeds["lp"] = instance_parameter(text, "xbalun", "feed", path.name, parameters)
     values["feeds"] = feeds
     return values
 
@@ -628,7 +634,7 @@ def format_report(rows, cut, netlist):
         "Netlist currents are from an operating point of lna.sp at tt, 27 C and 1.5 V.",
         f"Inputs: pad {netlist['pad'] * 1e15:.0f} fF, Cin {netlist['cin'] * 1e15:.0f} fF, "
         f"load {netlist['load'] * 1e15:.0f} fF and detector {cut['detector'] * 1e15:.1f} fF a side, "
-        f"balun k = {netlist['k']:g} (sized as 1:2 ideal).",
+        f"balun k = {netlist['k']:g} to each secondary half, from its EM solve (sized as 1:2 ideal).",
         "",
     ]
     for row in [header] + rows:

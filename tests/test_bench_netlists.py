@@ -58,18 +58,22 @@ def test_missing_subcircuit_raises():
         subckt_lines(ROOT / "netlist" / "lna.sp", "no_such_block")
 
 
-def test_every_amplifier_bench_passes_the_route_scale():
-    # The rows across the route error set routes on the bench, so a deck that
-    # leaves it off its top level would run at the computed routes alone.
+def test_every_amplifier_bench_passes_the_route_scale_and_the_balun_coupling():
+    # The rows across the route error and below the solved balun coupling set routes
+    # and balun_dk on the bench, so a deck that leaves them off its top level would
+    # run at the computed routes and the solved coupling alone.
     checked = 0
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         lines = [line.split() for line in deck.read_text().splitlines()]
-        if not any(words[:1] == [".param"] and words[1].startswith("routes=") for words in lines):
+        params = {words[1].split("=")[0] for words in lines if words[:1] == [".param"] and len(words) > 1}
+        if "routes" in params:
+            assert "balun_dk" in params, deck.name
+        if "routes" not in params:
             assert not any(words and words[0].startswith("x") and words[-1] in ("lna", "coils", "reference")
                            for words in lines), deck.name
             continue
         for words in lines:
             if words and words[0].startswith("x") and any(w in ("lna", "coils", "reference") for w in words):
-                assert words[-1] == "routes={routes}", (deck.name, words)
+                assert words[-2:] == ["routes={routes}", "balun_dk={balun_dk}"], (deck.name, words)
                 checked += 1
     assert checked >= 12

@@ -34,7 +34,8 @@ COILS = [
     Coil("Lb2", 2e-12, ("vcas", "b2"), turns=0, trace=TRACE),
     Coil("Ld1", 37e-12, ("vdd", "c2"), trace=TRACE),
     Coil("Le3", 14e-12, ("e3", "vss_e3"), trace=TRACE),
-    Balun("balun", 35e-12, 140e-12, ("c3", "vdd3"), ("outp", "outn"), "vss_ct", trace=TRACE),
+    Balun("balun", 35e-12, 140e-12, ("c3", "vdd3"), ("outp", "outn"), "vss_ct",
+          size=(50.0, 56.5), landings=(8.0, 25.0), pitches=(4.25, 14.0), trace=TRACE),
 ]
 
 # small pairs for the placement cases
@@ -150,8 +151,13 @@ def _balun_terminals():
             "sp": ("top", 62.0, 2.0), "tap": ("top", 67.0, 2.0), "sn": ("top", 72.0, 2.0)}
 
 
+def _drawn(**change):
+    values = dict(size=(40.0, 40.0), landings=(8.0, 25.0), pitches=(4.0, 10.0), trace=2.0) | change
+    return Balun("T1", 35e-12, 140e-12, ("p1", "p2"), ("sp", "sn"), "tap", **values)
+
+
 def test_balun_over_its_terminals_has_straight_feeds():
-    balun = Balun("T1", 35e-12, 140e-12, ("p1", "p2"), ("sp", "sn"), "tap", trace=2.0)
+    balun = _drawn()
     result = plan(150, 60, _balun_terminals(), [balun])
     box = result.outlines["T1"].box
     assert box.bottom == pytest.approx(70.0)
@@ -175,22 +181,33 @@ def test_balun_over_its_terminals_has_straight_feeds():
     {"p1": ("top", 78.0, 2.0), "p2": ("top", 82.0, 2.0)},
 ])
 def test_balun_terminals_out_of_order_raise(change):
-    balun = Balun("T1", 35e-12, 140e-12, ("p1", "p2"), ("sp", "sn"), "tap", trace=2.0)
+    balun = _drawn()
     with pytest.raises(ValueError, match="T1"):
         plan(150, 60, {**_balun_terminals(), **change}, [balun])
 
 
+@pytest.mark.parametrize("pitches", [(4.5, 14.0), (4.0, 10.0)])
+def test_balun_leads_off_the_feed_pitch_raise(pitches):
+    balun = _drawn(pitches=pitches)
+    terminals = {**_balun_terminals(), "sp": ("top", 60.0, 2.0), "sn": ("top", 74.0, 2.0)}
+    with pytest.raises(ValueError, match="leads are drawn"):
+        plan(150, 60, terminals, [balun])
+
+
 def test_stand_in_balun():
     result = stand_in()
-    out = result.outlines["balun"].box.bottom - HEIGHT
+    box = result.outlines["balun"].box
+    assert (box.right - box.left, box.top - box.bottom) == pytest.approx((50.0, 56.5))
 
-    # The secondary runs straight and the primary takes the jog.
-    secondary = result.feed_inductance["balun secondary"]
-    assert secondary == pytest.approx(_pair_h(out, TRACE, 12.0), rel=1e-12)
-    assert result.feed_inductance["balun secondary"] < 0.1 * 140e-12
-    assert result.feed_inductance["balun primary"] < 35e-12
-    assert result.feed_inductance["balun centre"] == pytest.approx(
-        partial_self(out, TRACE, THICKNESS), rel=1e-12)
+    # Each feed ends on its drawn leads, so the jogs take up what the drawing leaves.
+    ends = {part: max(bar.end[1] for bar in result.feeds[f"balun {part}"]) for part in ("primary", "secondary")}
+    assert ends == pytest.approx({"primary": box.bottom, "secondary": box.bottom})
+    top = [bar for bar in result.feeds["balun centre"] if bar.end[1] == pytest.approx(box.bottom)]
+    assert top[0].end[0] == pytest.approx(box.left + 25.0)
+    primary = [bar.end[0] for bar in result.feeds["balun primary"] if bar.end[1] == pytest.approx(box.bottom)]
+    assert sum(primary) / 2 == pytest.approx(box.left + 8.0)
+    assert result.feed_inductance["balun secondary"] < 0.2 * 140e-12
+    assert result.feed_inductance["balun primary"] < 0.5 * 35e-12
 
 
 def test_stand_in_feeds():

@@ -89,16 +89,27 @@ def test_a_matrix_that_is_not_passive_fails():
 # WINDINGS FROM THE NETLIST
 def test_windings_read_from_the_coils_netlist():
     values = lna_core.windings(ROOT / "netlist/coils.sp")
-    assert set(values) == {"lg", "le1", "lint", "lb2", "ld1", "le3", "balun"}
+    assert set(values) == {"lg", "le1", "lint", "lb2", "ld1", "le3"}
     assert all(0 < value < 1e-9 for value in values.values())
 
 
 def test_a_missing_winding_fails(tmp_path):
     text = (ROOT / "netlist/coils.sp").read_text()
     broken = tmp_path / "coils.sp"
-    broken.write_text(re.sub(r"balun lp=[\d.]+p", "balun lp={lp}", text))
+    broken.write_text(re.sub(r"coil l=[\d.]+p feed=\{feed_le3\}", "coil l={lp} feed={feed_le3}", text))
     with pytest.raises(ValueError):
         lna_core.windings(broken)
+
+
+def test_balun_windings_read_from_its_solve(tmp_path):
+    values = lna_core.balun_solved(ROOT / "netlist/balun_em.sp")
+    assert 0 < values["balun_lp"] < 1e-9 and 0 < values["balun_lhalf"] < 1e-9
+    assert 0 < values["balun_k"] < 1 and 0 < values["balun_khalf"] < 1
+    text = (ROOT / "netlist/balun_em.sp").read_text()
+    broken = tmp_path / "balun_em.sp"
+    broken.write_text(re.sub(r"^\.param balun_khalf = .*$", "", text, flags=re.M))
+    with pytest.raises(ValueError, match="balun_khalf"):
+        lna_core.balun_solved(broken)
 
 
 # THE DRAWN CORE

@@ -16,7 +16,7 @@ def test_windings_read_and_set_on_the_coils_netlist():
     assert set(values) == set(retune.WINDINGS)
     changed = retune.set_windings(COILS, {name: value + 1.0 for name, value in values.items()})
     assert retune.read_windings(changed) == pytest.approx({name: value + 1.0 for name, value in values.items()})
-    assert "lp=" in changed and changed.count("\n") == COILS.count("\n")
+    assert changed.count("\n") == COILS.count("\n")
 
 
 def test_a_missing_or_repeated_winding_fails():
@@ -51,3 +51,27 @@ def test_score_charges_every_bound_missed():
     high_stage = {**base, ("stage1", "tt"): {"load_resonance_ghz": retune.STAGE1_WINDOW[1] + 0.5}}
     for case in (low_gain, poor_match, noisy, high_stage):
         assert retune.score(case) == pytest.approx(2.0 + retune.PENALTY * 0.5)
+
+
+CELLS = """.subckt lna_core c3 vdd3 vss
+X7 c3 vdd3 cap_cmim l=7.4u w=7.4u
+X8 vdd3 vss cap_cmim l=20u w=20u
+.ends
+"""
+
+
+def test_ct_read_and_set_on_the_extracted_core():
+    assert retune.read_ct(CELLS) == 7.4
+    changed = retune.set_ct(CELLS, 7.9)
+    assert retune.read_ct(changed) == pytest.approx(7.9)
+    assert "X8 vdd3 vss cap_cmim l=20u w=20u" in changed
+
+
+@pytest.mark.parametrize("cells", [
+    CELLS.replace("X7 c3 vdd3", "X7 c2 vdd3"),
+    CELLS + "X9 c3 vdd3 cap_cmim l=2u w=2u\n",
+    CELLS.replace("l=7.4u w=7.4u", "l=7.4u w=6u"),
+])
+def test_ct_missing_repeated_or_oblong_fails(cells):
+    with pytest.raises(ValueError):
+        retune.read_ct(cells)

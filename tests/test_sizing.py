@@ -287,8 +287,7 @@ def test_spice_number_refuses_garbage(text):
 def test_instance_parameters_follow_continuations_and_skip_comments():
     lna = (CASES / "netlist" / "coils.sp").read_text()
     assert size.instance_parameter(lna, "xle1", "l") == approx(40e-12)
-    assert size.instance_parameters(lna, "xbalun") == approx(
-        {"lp": 70e-12, "k": 0.8, "khalf": 0.6, "feed": 2e-12})
+    assert size.instance_parameters(lna, "xbalun") == approx({"dk": 0.0, "feed": 2e-12})
     stage1 = (CASES / "netlist" / "stage1.sp").read_text()
     assert size.instance_parameter(stage1, "xq1", "Nx") == 6
 
@@ -383,7 +382,7 @@ def test_coil_values_known_answer():
     assert size.instance_parameter(path.read_text(), "xre1", "l", "coils.sp", parameters) == approx(
         3.5e-12)
     assert size.instance_parameters(path.read_text(), "xbalun", "coils.sp", parameters) == approx(
-        {"lp": 70e-12, "k": 0.8, "khalf": 0.6, "feed": 3.5e-12, "feedsec": 9e-12, "feedct": 14e-12})
+        {"dk": 0.0, "feed": 3.5e-12, "feedsec": 9e-12, "feedct": 14e-12})
 
 
 @pytest.mark.parametrize("path, old, new, message", [

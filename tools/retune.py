@@ -14,11 +14,16 @@ from scipy.optimize import minimize
 ROOT = Path(__file__).resolve().parents[1]
 
 # WINDINGS
-# name in the search: (instance, parameter) in netlist/coils.sp
+# name in the search: (instance, parameter) in netlist/coils.sp. The balun's windings
+# are drawn and solved, so only a redraw moves them.
 WINDINGS = {
     "lg": ("xlg", "l"), "le1": ("xle1", "l"), "lint": ("xlint", "l"),
-    "ld1": ("xld1", "l"), "le3": ("xle3", "l"), "primary": ("xbalun", "lp"),
+    "ld1": ("xld1", "l"), "le3": ("xle3", "l"),
 }
+
+# Ct is drawn in the core, so the search sets its side in the extracted netlist, and
+# the side found goes into the layout script and the core's schematic.
+CT = re.compile(r"^(X\w+ c3 vdd3 cap_cmim) l=([\d.]+)u w=([\d.]+)u", re.M)
 
 # TARGETS
 # Each bound is held with a margin inside the row it guards, and the score is the
@@ -50,6 +55,18 @@ def set_windings(text, values):
     return text
 
 
+def read_ct(cells):
+    found = CT.findall(cells)
+    if len(found) != 1 or found[0][1] != found[0][2]:
+        raise ValueError(f"expected one square cap_cmim from c3 to vdd3 in the extracted core, found {found}")
+    return float(found[0][1])
+
+
+def set_ct(cells, side):
+    read_ct(cells)
+    return CT.sub(lambda m: f"{m.group(1)} l={side:.3f}u w={side:.3f}u", cells)
+
+
 def figures(log):
     values = {}
     for line in log.splitlines():
@@ -76,7 +93,9 @@ class Runs:
             if not match:
                 raise ValueError(f"unread post command in {folder}")
             self.posts[folder] = match.group(1)
+        self.cells = {folder: folder.joinpath("cells.spice").read_text() for folder in self.folders}
         self.start = read_windings(self.decks[self.folders[0]])
+        self.start["ct"] = read_ct(self.cells[self.folders[0]])
         self.count = 0
 
     def one(self, folder, values):
@@ -85,9 +104,7 @@ class Runs:
         work.mkdir(parents=True, exist_ok=True)
         (work / "run.sp").write_text(set_windings(self.decks[folder], values))
         (work / ".spiceinit").write_text(self.spiceinit)
-        cells = work / "cells.spice"
-        if not cells.is_symlink():
-            os.symlink((folder / "cells.spice").resolve(), cells)
+        (work / "cells.spice").write_text(set_ct(self.cells[folder], values["ct"]))
         for old in work.glob("*.txt"):
             old.unlink()
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
@@ -134,7 +151,7 @@ def main():
     args = parser.parse_args()
 
     runs = Runs(args.runs, args.scratch, args.spiceinit)
-    names = list(WINDINGS)
+    names = list(WINDINGS) + ["ct"]
     start = np.array([runs.start[name] for name in names])
     log = Path(args.log)
     log.parent.mkdir(parents=True, exist_ok=True)

@@ -18,6 +18,6 @@ xlint c1 e2 vss coil l=10p feed={feed_lint}
 xlb2 vcas b2 vss coil l=20p feed={feed_lb2}
 xld1 vdd c2 vss coil l=50p feed={feed_ld1}
 xle3 e3 vss vss coil l=8p feed={feed_le3}
-XBALUN c3 vdd3 outp outn vss vss balun lp=70p k=0.8 khalf=0.6 feed={feed_balun_primary}
+XBALUN c3 vdd3 outp outn vss vss balun dk=0 feed={feed_balun_primary}
 + feedsec={feed_balun_secondary} feedct={feed_balun_centre}
 .ends coils

@@ -7,5 +7,5 @@ xlint c1 e2 vss coil l=10p
 xlb2 vcas b2 vss coil l=20p
 xld1 vdd c2 vss coil l=50p
 xle3 e3 vss vss coil l=8p
-XBALUN c3 vdd3 outp outn vss vss balun lp=70p k=0.8 khalf=0.6 feed=2p
+XBALUN c3 vdd3 outp outn vss vss balun dk=0 feed=2p
 .ends coils

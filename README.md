@@ -130,7 +130,8 @@ Other targets are run outside CI, and their results are recorded in `doc/notes.r
 | `make cputime` | CPU seconds of each bench at tt |
 | `make retune` | Nelder-Mead search over the windings at both ends of the route error, from replayed signoff runs |
 | `make em-route` | EM solve of the Lg terminal pair and its feed, against the closed form of the routes |
-| `make floorplan` | draws `doc/plots/floorplan.png` and `doc/plots/layout.png` |
+| `make em-balun` | EM solve of the drawn balun, which writes `netlist/balun_em.sp` |
+| `make floorplan` | draws `doc/plots/floorplan.png`, `doc/plots/layout.png` and `doc/plots/balun.png` |
 
 The two tables in `data/` are generated files, committed with the benches that write them, and were taken on the extracted core. The test-mode estimate uses them unchanged at every corner and sample.
 
@@ -138,13 +139,13 @@ The two tables in `data/` are generated files, committed with the benches that w
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `coils`, `lna` |
-| `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells; `routes.py`, the core routes, their mutuals and the generated route files; `inductance.py`, the closed forms for bars and spirals; `floorplan.py`, the floor plan of the whole amplifier; `route_trace.py`, the trace of the drawn GDS against the recorded routes; `em_route.py`, the EM solve of one terminal pair |
+| `netlist/` | one block a file: `stage1`, `stage2`, `bias`, `loopback`, `detector`, `lna_core`, `reference_core`, `coil`, `balun`, `coils`, `lna`; `balun_em.sp`, the generated windings and couplings of the drawn balun |
+| `layout/` | `lna_core.py`, the gdstk script that draws `lna_core` and `reference_core` from the kit's cells; `routes.py`, the core routes, their mutuals and the generated route files; `inductance.py`, the closed forms for bars and spirals; `floorplan.py`, the floor plan of the whole amplifier; `route_trace.py`, the trace of the drawn GDS against the recorded routes; `em_route.py`, the EM solve of one terminal pair; `balun.py`, the script that draws the output balun; `balun_trace.py`, the trace of its windings; `em_balun.py`, its EM solve |
 | `model/` | `lna.va`, the Verilog-A model |
 | `benches/` | ngspice decks and the scripts that read them; `benches/model/` holds the model bench's block runs |
 | `measure/` | S-parameters, noise figure, Fourier gain, the test-mode estimate, the device measures and the model's parameter extraction |
 | `sizing/` | device sweep and first-cut sizing |
-| `signoff/` | `lna.toml`, `lna_core.toml`, the copy of the locked limits, and the pending list |
+| `signoff/` | `lna.toml`, `lna_core.toml`, `balun.toml`, the copy of the locked limits, and the pending list |
 | `crossings/` | corners for the crossing runs, outside CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `tools/` | plots, the Touchstone writer, the layout picture, the CPU-time script and the winding search |
