@@ -25,6 +25,26 @@ The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the
 winding and its feeds. They sit outside the drawn core ``lna_core``, which holds
 every kit device.
 
+The balun is drawn (``layout/balun.py``, 46 by 52.5 um with its leads): a
+TopMetal1 primary turn between a TopMetal2 and a Metal5 secondary turn, each
+secondary half made of half of each turn. Its model takes the windings and
+couplings of an EM solve of that drawing at 60.5 GHz (``make em-balun``,
+``netlist/balun_em.sp``).
+
+============================= =========
+Balun, EM solve at 60.5 GHz
+============================= =========
+Primary                       48.5 pH
+Each secondary half           49.5 pH
+k, primary to each half       0.600
+k, half to half               0.385
+============================= =========
+
+The solve's own Q is about 8 in every winding, below the 12 that the model
+holds, and its inductances rise with frequency through the winding
+capacitance, so the model is exact at the band centre (see the design notes).
+The amplifier's gain and ripple rows also hold with every coupling 0.1 lower.
+
 A loopback test mode lets a production tester check the gain at DC. With
 ``te`` at ``vdd`` an sg13_lv NMOS switch (``Msw``) and a cap_cmim coupler
 (``Ccpl``) inject a tone from the transmit path into ``rfin``, a second NMOS
@@ -508,6 +528,13 @@ coils and the balun around the core to scale (``make floorplan``).
 
 .. image:: plots/layout.png
    :alt: layout of lna_core
+
+The balun beside it, one panel a metal: the upper secondary turn on
+TopMetal2, the primary on TopMetal1 and the lower secondary turn on Metal5,
+with the via arrays that land on each.
+
+.. image:: plots/balun.png
+   :alt: the three metals of the drawn balun
 
 Tester procedure
 ----------------

@@ -324,9 +324,9 @@ Review of the core redrawn for its coils
 The core redrawn for its coils was read again, with its route table and
 generated route file, the coils netlist, the new rows and faults, and a clean
 CI run. Findings F1 to F7 came from it. F1 to F3 and F6 concern the core
-routes and are covered below. F4 (the test window at stated test
-conditions), F5 (overdrive) and F7 (the balun's coupling) are not addressed
-yet and have no row here. The runs named below are on the extracted core.
+routes and F7 the balun's coupling, and they are covered below. F4 (the test
+window at stated test conditions) and F5 (overdrive) are not addressed yet
+and have no row here. The runs named below are on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -392,4 +392,24 @@ yet and have no row here. The runs named below are on the extracted core.
      - ``tests/test_sizing.py`` runs the reader on the coils netlist and
        the generated route file, on a known case, and on missing and
        garbled parameters; ``make sizing`` ran to its end.
-
+   * - F7
+     - The balun model coupled its primary to each secondary half at k 0.75
+       (0.84 to the whole secondary), which no drawn balun had been shown
+       to reach, and the rows depend on it.
+     - serious
+     - ``layout/balun.py`` draws the balun, a TopMetal1 primary between a
+       TopMetal2 and a Metal5 secondary turn, each half of the secondary
+       half of each turn. ``make em-balun`` solves it with EMerge and writes
+       ``netlist/balun_em.sp``, which ``netlist/balun.sp`` reads: 48.5 pH
+       primary, 49.5 pH halves, k 0.60 to each half and 0.385 between the
+       halves at 60.5 GHz, with the Q held at 12. A first drawing with the
+       secondary on TopMetal1 under a TopMetal2 primary gave k 0.48 and
+       0.41 and could not hold the gain. ``Ct``, Ld1 and Le3 were retuned,
+       and the floor plan takes the balun's outline and feeds from the
+       drawing.
+     - Rows ``gain_coupling`` and ``ripple_coupling`` (every coupling 0.1
+       below the EM figure) and the locked rows; ``signoff/balun.toml``
+       (DRC); ``tests/test_balun_layout.py`` (the winding trace with a
+       planted short); ``tests/test_em_balun.py`` (the generated file must
+       name the geometry drawn now); fault ``balun_coupling_swap``; the
+       solve recorded in ``doc/notes.rst``.

@@ -155,7 +155,8 @@ and both feeds, read as Im(Z)/Re(Z) at one end with the other end grounded and
 the other windings open. The feed and winding capacitance pull the Q down by
 about w0 C X, so the inductor itself is made that much better.
 ``tests/test_coil_models.py`` runs ngspice on both models and holds the Q to
-12 within 1.5 percent for windings from 10 pH to 182 pH.
+12 within 1.5 percent, for coils from 10 pH to 182 pH and for the balun at
+its solved windings.
 
 Magic extracts no inductance, so every picohenry of RF wiring comes from the
 drawing. ``make layout`` writes ``build/layout/routes.sp`` and
@@ -238,7 +239,7 @@ side by side: ``b1`` with the ``vss`` column of Le1 at k 0.28, ``g1`` with
 it at 0.16, and ``b1`` with ``e1`` at 0.15. These are carried as well.
 
 The feeds are 8.0 pH for Lg, 4.1 pH each for Le1, Ld1 and Le3, 6.7 pH for
-Lint, 7.4 pH for the primary, 18.0 pH for the secondary and 13.3 pH for the
+Lint, 7.5 pH for the primary, 18.6 pH for the secondary and 13.7 pH for the
 centre tap. Lb2 is a 2 pH strap across its two terminals with no feed.
 
 Three stretches of drawn RF metal are recorded but not carried, and the
@@ -340,6 +341,161 @@ at tt, below the 63 GHz window of its row, and the ripple at slow_hot rose
 from 2.24 dB to 2.58 dB. The loop therefore has to be known to a few
 picohenries, which is why ``Ct`` sits at the terminals and the primary has a
 feed at both ends.
+
+Output balun
+------------
+
+The balun is drawn by ``layout/balun.py`` and sits outside the core like the
+coils. Its primary is one TopMetal1 turn, 12 um wide on a 46 um outline, and
+the secondary's two turns lie exactly over it on TopMetal2 and under it on
+Metal5, so the primary couples across 2.8 um above and 0.85 um below. Each
+secondary half is half of the upper turn and half of the lower one, changing
+over through two via stacks on the north side, so both halves see the
+primary alike. The primary's ends leave the south-west corner towards ``c3``
+and ``vdd3``, and the outputs and the centre tap leave the middle of the south
+side towards ``outp``, ``vss_ct`` and ``outn``. Every lead ends on a 2 um
+TopMetal2 landing at the pitch of the feed that meets it. The picture is
+``doc/plots/balun.png`` (``make floorplan``).
+
+.. image:: plots/balun.png
+   :alt: the three metals of the drawn balun
+
+**First drawing.** The first balun had the primary on TopMetal2, 16 um wide
+on a 50 um outline, over two 7 um secondary turns on TopMetal1 with a Metal5
+underpass at the crossing. Its solve gave a 34.3 pH primary, 51.4 pH halves,
+k 0.48 and 0.41 to the two halves and 0.31 between them at 60.5 GHz. A
+Nelder-Mead search over ``Ct``, Ld1, Le3 and Lint (40 points, replaying
+copies of the ``sparams`` and stage runs at the four corners, the method of
+``tools/retune.py`` run from a scratch script) found no better than 11.8 dB
+of gain at slow_hot with 3.15 dB of ripple, so that geometry was dropped. A
+stacked winding of this size couples near 0.5 at most across the 2.8 um
+between the top metals, which is what the review found by Neumann's formula.
+
+**EM solve.** ``make em-balun`` (``layout/em_balun.py``) solves the drawing
+with EMerge from 20 to 100 GHz, with three 10 ohm lumped ports at the lead
+ends: the primary (``p1`` to ``p2``), and each secondary half (``outp`` to
+``ct`` and ``ct`` to ``outn``). The metals are surface impedances of 3.0e7
+(TopMetal2), 2.4e7 (TopMetal1) and 2.0e7 S/m (Metal5), each via array is one
+block, and the box is SiO2 (relative permittivity 4.1) over 30 um of
+20 ohm cm silicon, with PEC walls 40 um from the metal and a lid at 70 um.
+Inductances are Im(Z)/w of the port impedance matrix and the couplings its
+normalised off-diagonal terms.
+
+========== ======= ======= ======= ======= ======= ======= =====
+f (GHz)    Lp (pH) La (pH) Lb (pH) k p-a   k p-b   k a-b   Q p
+========== ======= ======= ======= ======= ======= ======= =====
+20         45.91   48.60   45.52   0.548   0.533   0.305   5.0
+40         45.75   48.66   45.59   0.573   0.559   0.339   6.8
+60.5       48.47   51.15   47.86   0.607   0.594   0.385   7.9
+80         54.37   56.41   52.62   0.650   0.638   0.447   8.4
+100        67.15   67.68   62.85   0.713   0.702   0.539   8.0
+========== ======= ======= ======= ======= ======= ======= =====
+
+The finest mesh had 1.8 um elements on the metal (1.35 um on Metal5) and
+66,424 tetrahedra. From 3.0 to 2.4 to 1.8 um the inductances moved by
+0.07 and then 0.03 percent and every coupling by less than 0.001, so the
+figures are converged. The run took 250 s on 4 threads and 9.6 GB at its
+peak (tree of this retune). The generated file ``netlist/balun_em.sp``
+takes the 60.5 GHz values: a 48.5 pH primary, 49.5 pH for each half (the
+mean of the two), k 0.600 to each half (the mean of 0.607 and 0.594) and
+0.385 between the halves. p1 drives ``outp`` in phase. The file names the
+geometry that was solved, and ``tests/test_em_balun.py`` fails when
+``layout/balun.py`` draws anything else.
+
+What the solve leaves out or the model does not carry:
+
+* The inductances and couplings rise with frequency, by 6 percent from 20
+  to 60.5 GHz on the primary and by 12 percent more to 80 GHz. The primary
+  lies 0.85 um over the Metal5 turn, about 70 fF by a parallel-plate
+  estimate, and that winding capacitance inflates both. The model takes the
+  60.5 GHz values as fixed elements with its own 4 fF winding capacitors, so
+  it is exact at the band centre and approximate towards 100 GHz, where K is
+  still judged.
+* The solved Q is 7.9 for the primary and 7.9 and 8.0 for the halves, below
+  the specification's 12, because of the TopMetal1 primary, the thin Metal5
+  and the silicon. The model holds the specification's Q of 12. Replaying
+  the four-corner ``sparams`` runs with the balun's Q at 8 gave 11.72 dB of
+  gain at slow_hot and 1.65 dB of ripple, so the rows would still hold with
+  the drawn loss.
+* The halves differ by 6.6 percent (51.15 and 47.86 pH), because the
+  change-over steps one half down and the other up, and the model uses their
+  mean.
+* No neighbouring metal, no ground plane under the balun and no nitride
+  layers are in the box, and the feeds of the floor plan are outside it.
+  Walls at 20 um read 2.5 percent low and at 60 um 0.5 percent high.
+
+**Floor plan.** The floor plan takes the drawn outline (46 by 52.5 um) and
+the lead positions from ``layout/balun.py`` and routes the feeds to them, so
+``build/layout/routes.sp`` carries feeds of the balun as drawn: 7.53 pH for
+the primary's pair, 18.64 pH for the secondary's and 13.73 pH for the centre
+tap. The primary's feed takes a 5.4 um jog and the secondary's a 17.5 um one,
+because the drawing puts its two pairs closer together than the core's
+terminals are.
+
+**Checks on the drawing.** ``signoff run signoff/balun.toml`` runs the kit's
+DRC deck on the balun (no errors). Its LVS and extraction can't judge a
+metal-only cell: LVS refuses the model's coupled inductors as ideal
+elements, and Magic extracts each winding as a wire, so extraction refuses
+the shorted ports and no row can be measured. Those three items stand in
+``signoff/pending`` with the reason. ``layout/balun_trace.py`` stands in for
+them with KLayout's netlist extraction of the GDS: each winding is one net
+with no closed loop on any of its metals, the two windings are apart, and
+no metal lies off them. ``tests/test_balun_layout.py`` runs it on the
+drawing and on planted cases: a TopVia2 array joining the windings
+(``tests/faults/balun_short.patch``, which the kit's DRC passes), a cut
+primary, a bridged slot, a stray Metal5 island, a shape on another layer
+and a missing label.
+
+**Retune.** With the drawn balun the signed-off tuning put the balun's tank
+near 60 GHz at tt, against its 63 to 68 GHz window. A Nelder-Mead search
+over ``Ct``, Ld1, Le3 and Lint (40 points, replaying copies of the
+``sparams`` runs at the four corners and at every coupling 0.1 lower, and
+the stage runs at tt) scored the worst ripple with penalties below 12.3 dB
+of gain, above -9.5 dB of S11, outside 55.5 to 58.5 GHz (stage one) or 63.5
+to 67.5 GHz (balun), below 11 dB of gain or above 2.8 dB of ripple at the
+lower coupling. Its best point was rounded to ``Ct`` 6.0 um square (from
+7.4 um), Ld1 33 pH (from 37.5 pH) and Le3 17.25 pH (from 16.5 pH), with Lg,
+Le1 and Lint unchanged. ``Ct`` is drawn, so the core went through layout,
+LVS and extraction again, and the test-mode tables were taken again. The
+balun's own windings move only with a redraw and a new solve.
+
+The rows of ``signoff run signoff/lna.toml`` on this tree, extracted core:
+
+======================== ========== ============ ==========================
+Row                      Limit      Worst        Where
+======================== ========== ============ ==========================
+Gain, lowest (dB)        >= 10      12.45        slow_hot
+Ripple (dB)              <= 3       1.95         fast_cold
+Noise figure (dB)        <= 6.5     5.61         slow_hot
+S11, highest (dB)        <= -7      -9.70        fast_cold
+K, lowest                > 1        6.46         fast_cold
+Stage-one load (GHz)     55 to 59   58.75        tt
+Balun load (GHz)         63 to 68   65.0         tt
+Gain, coupling - 0.1     >= 10      11.99        slow_hot
+Ripple, coupling - 0.1   <= 3       2.42         fast_cold
+Gain, routes x0.7, x1.4  >= 10      12.30        slow_hot, 0.7
+Ripple, routes           <= 3       2.40         fast_cold, 0.7
+S11, routes              <= -7      -9.50        fast_cold, 1.4
+Noise figure, routes     <= 6.5     5.73         slow_hot, 0.7
+K, routes x1.5           > 1        3.19         fast_cold
+======================== ========== ============ ==========================
+
+The rows at the lower coupling (``gain_coupling`` and ``ripple_coupling``)
+move all three couplings down by 0.1 through ``balun_dk``, which every
+amplifier bench passes to the top level.
+
+**Faults.** ``balun_coupling_swap`` carries the solved couplings into the
+model the wrong way round, the halves' 0.385 to the primary and the
+primary's 0.600 between the halves, and the ripple row catches it (3.2 dB at
+fast_cold in the replay). ``balun_feed_swap`` passes the secondary's feed to
+the primary and the balun row catches it (60.5 GHz at tt). The same patch
+was planted against the model's stagger row and is a listed miss in
+``signoff/pending``: the model bench's balun fit misses its block run by
+1.51 dB against its 1.5 dB bar, so the row gives no value rather than a
+failing one. ``stage_one_coil_typo`` (Ld1 entered as 23 pH) fails that row
+with a stagger of -6 GHz. The model bench's balun fit misses by 1.19 to
+1.37 dB on the drawn balun itself (against about 0.5 dB for the other
+blocks), because the model's transformer has no leakage inductance.
 
 Q3 below BVCEO
 --------------
@@ -511,6 +667,17 @@ Design failures
 ---------------
 
 Each entry gives what was seen, its cause and the fix.
+
+* **Balun primary shorted across its slot.** The first drawn balun cut its
+  primary inside the south-west corner, where the west side's metal still
+  joined the two ends, so the turn was closed. The winding trace found the
+  closed loop and the EM solve read 10.6 pH against a 44.8 pH filament
+  estimate, which its plausibility check refuses. The slot now turns along
+  the bottom of the west side.
+* **Balun coupling too loose to hold the gain.** A TopMetal1 secondary under
+  a TopMetal2 primary solved to k 0.48 and 0.41, and no retune reached more
+  than 11.8 dB at slow_hot with under 3.15 dB of ripple. The secondary was
+  split over TopMetal2 and Metal5 around a TopMetal1 primary (k 0.60).
 
 * **Balun Q of 8 with the secondary open.** The first balun model put half
   of each winding's loss in a shunt resistor. With the secondary open that
