@@ -841,9 +841,11 @@ extracted at one corner from block runs on the extracted core.
   ``cx2`` (Cc in series with Q3).
 * Stage two is ``imax2 tanh(gm2 v/imax2)``, driven by the stage-one tank
   voltage, into the balun primary tank ``g2``, ``l2``, ``c2``.
-* The balun is an ideal 1:2 transformer with its centre tap at ground. Each
-  half of the secondary carries half of the series loss ``rs`` (thermal noise
-  at the die temperature) and of the leakage ``ls``.
+* The balun is an ideal transformer of turns ratio ``turns`` with its centre
+  tap at ground. The ratio is fitted, because the drawn windings couple at k
+  0.6 and do not act as an ideal 1:2. Each half of the secondary carries half
+  of the series loss ``rs`` (thermal noise at the die temperature) and of the
+  leakage ``ls``.
 * The noise of each stage is referred to its input. Stage one has a series
   voltage ``en1`` ahead of the input network, a current ``ib1`` across
   ``cin`` and a current ``ic1`` into its tank. Stage two has a series voltage

@@ -489,13 +489,19 @@ model the wrong way round, the halves' 0.385 to the primary and the
 primary's 0.600 between the halves, and the ripple row catches it (3.2 dB at
 fast_cold in the replay). ``balun_feed_swap`` passes the secondary's feed to
 the primary and the balun row catches it (60.5 GHz at tt). The same patch
-was planted against the model's stagger row and is a listed miss in
-``signoff/pending``: the model bench's balun fit misses its block run by
-1.51 dB against its 1.5 dB bar, so the row gives no value rather than a
-failing one. ``stage_one_coil_typo`` (Ld1 entered as 23 pH) fails that row
-with a stagger of -6 GHz. The model bench's balun fit misses by 1.19 to
-1.37 dB on the drawn balun itself (against about 0.5 dB for the other
-blocks), because the model's transformer has no leakage inductance.
+judged on the model (``balun_feed_swap_model``) was first missed: the model
+bench's balun fit, an ideal 1:2 transformer with a series loss and leakage on
+the secondary, missed its block run by 1.51 dB against its 1.5 dB bar, so the
+stagger row gave no value rather than a failing one. It missed by 1.19 to
+1.37 dB on the drawn balun itself, against at most 0.74 dB for the other
+blocks, because the drawn windings couple at k 0.6 with an inductance ratio
+of 2.8, not as an ideal 1:2. The fit now takes the turns ratio as a
+parameter (the Verilog-A model already had one), which brought the balun fit
+to 0.20 dB at tt and 0.21 dB at fast_cold and the stage-two gain fit from
+0.54 to 0.05 dB at tt (``signoff sim`` of ``model`` at tt and fast_cold), and
+the fault's stagger to 1.75 GHz against its 2 GHz bar, so it is caught.
+``stage_one_coil_typo`` (Ld1 entered as 23 pH) fails the same row with a
+stagger of -6 GHz.
 
 Q3 below BVCEO
 --------------
@@ -565,7 +571,8 @@ Behavioural model
 ``model/lna.va`` follows the amplifier's block structure: a series RLC input
 behind the pad, stage one as a tanh transconductance into a parallel tank
 loaded by stage two's series RC input, stage two as a second tanh into the
-balun primary tank, and an ideal 1:2 balun with series loss and leakage. Each
+balun primary tank, and an ideal balun with a fitted turns ratio, series loss
+and leakage. Each
 stage carries its equivalent input noise as white sources, and the detector is
 the exponential pair law that the tester procedure inverts. The model bench
 (``benches/model.py``, fits in ``measure/model.py``) runs the blocks in
@@ -674,6 +681,11 @@ Each entry gives what was seen, its cause and the fix.
   closed loop and the EM solve read 10.6 pH against a 44.8 pH filament
   estimate, which its plausibility check refuses. The slot now turns along
   the bottom of the west side.
+* **Model's balun fit refused a detuned balun.** With the drawn balun the
+  model bench's fit of the balun missed by up to 1.37 dB, near its 1.5 dB
+  bar, and a planted feed swap pushed it over, so the model's stagger row
+  gave no value. The ideal 1:2 turns ratio did not describe windings at k
+  0.6, and the fit now takes the ratio as a parameter.
 * **Balun coupling too loose to hold the gain.** A TopMetal1 secondary under
   a TopMetal2 primary solved to k 0.48 and 0.41, and no retune reached more
   than 11.8 dB at slow_hot with under 3.15 dB of ripple. The secondary was

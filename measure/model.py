@@ -52,6 +52,7 @@ class BalunLoad(NamedTuple):
     c: float
     rs: float  # whole secondary, split half a side in the model
     ls: float
+    turns: float = TURNS  # effective, since the drawn windings couple at k well below 1
 
 
 # CURVES OF THE MODEL'S EQUATIONS
@@ -98,9 +99,9 @@ def balun_curves(freq, part):
     w = omega(freq)
     load = 2.0 * side_impedance(freq)
     secondary = part.rs + 1j * w * part.ls
-    reflected = TURNS**2 / (load + secondary)
+    reflected = part.turns**2 / (load + secondary)
     primary = 1.0 / (part.g + 1j * w * part.c + 1.0 / (1j * w * part.l) + reflected)
-    return primary, TURNS * load / (load + secondary)
+    return primary, part.turns * load / (load + secondary)
 
 
 def balun_loss_transfer(freq, part):
@@ -108,7 +109,7 @@ def balun_loss_transfer(freq, part):
     w = omega(freq)
     load = 2.0 * side_impedance(freq)
     tank = 1.0 / (part.g + 1j * w * part.c + 1.0 / (1j * w * part.l))
-    return load / (load + part.rs + 1j * w * part.ls + TURNS**2 * tank)
+    return load / (load + part.rs + 1j * w * part.ls + part.turns**2 * tank)
 
 
 def stage_one_noise_shapes(freq, inp, load, gm1):
@@ -224,7 +225,7 @@ def fit_balun(freq, primary, transfer, band):
         return np.concatenate(balun_curves(band_freq, BalunLoad(*values)))
 
     measured = np.concatenate([primary, transfer])
-    values = _refine(curves, [g, l, c, rs, ls], measured, [1e-7, 1e-13, 1e-16, 1e-2, 1e-14])
+    values = _refine(curves, [g, l, c, rs, ls, TURNS], measured, [1e-7, 1e-13, 1e-16, 1e-2, 1e-14, 0.5])
     part = BalunLoad(*map(float, values))
     model_primary, model_transfer = balun_curves(band_freq, part)
     worst = max(_check_fit(model_primary, primary, "balun primary"),
@@ -415,6 +416,7 @@ def extract(run, amplifier_log, temp_c):
         "cpad": inp.cpad, "rin": inp.r, "lin": inp.l, "cin": inp.c,
         "gm1": gm1, "imax1": imax1, "g1": load.g, "l1": load.l, "c1": load.c, "rx2": load.rx, "cx2": load.cx,
         "gm2": gm2, "imax2": imax2, "g2": balun.g, "l2": balun.l, "c2": balun.c, "rs": balun.rs, "ls": balun.ls,
+        "turns": balun.turns,
         "en1": stage_one_noise[0], "ib1": stage_one_noise[1], "ic1": stage_one_noise[2], "en2": en2,
         "kdet": kdet, "idet0": replica_drop / DETECTOR_OHMS, "te0": off.te,
         "rdet": DETECTOR_OHMS, "cdet": DETECTOR_FARADS,

@@ -60,11 +60,13 @@ def test_stage_one_tank_follows_a_doubled_loss():
     assert close(part.rx, 2.0 * LOAD.rx, 0.02)
 
 
-def test_balun_fit_recovers_tank_loss_and_leakage():
-    primary, transfer = model.balun_curves(FREQ, BALUN)
+@pytest.mark.parametrize("turns", [2.0, 1.6])
+def test_balun_fit_recovers_tank_loss_leakage_and_turns(turns):
+    balun = BALUN._replace(turns=turns)
+    primary, transfer = model.balun_curves(FREQ, balun)
     part, worst = model.fit_balun(FREQ, primary, transfer, BAND)
-    for name in ("l", "c", "rs", "ls"):
-        assert close(getattr(part, name), getattr(BALUN, name), 0.02), name
+    for name in ("l", "c", "rs", "ls", "turns"):
+        assert close(getattr(part, name), getattr(balun, name), 0.02), name
     assert worst < 0.05
     assert close(peak_frequency(FREQ, np.abs(model.balun_curves(FREQ, part)[0])),
                  peak_frequency(FREQ, np.abs(primary)), 0.01)

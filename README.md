@@ -11,7 +11,7 @@ This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG
                                            vss          vcas vdd      vss  to vdd3          replica pair ── detref
 ```
 
-The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`, each coil's two ends side by side on the core's top edge. The wiring inductance inside the core, the coupling between those routes and each coil's feed are computed by the layout script from what it draws, because extraction gives capacitance only, and a test traces the drawn GDS to check that every route is recorded. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3's DC collector-emitter voltage stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
+The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the winding and its feeds, and sit outside the drawn core `lna_core`, each coil's two ends side by side on the core's top edge. The balun is drawn as well (`layout/balun.py`, a TopMetal1 primary between two secondary turns on TopMetal2 and Metal5), and its model takes its windings and couplings from an EM solve of that drawing (`make em-balun`, `netlist/balun_em.sp`). The wiring inductance inside the core, the coupling between those routes and each coil's feed are computed by the layout script from what it draws, because extraction gives capacitance only, and a test traces the drawn GDS to check that every route is recorded. Bias comes from HBT mirrors fed through rppd from `vdd`. Stage two's collector supply `vdd3` is taken from `vdd` through a small rppd, so Q3's DC collector-emitter voltage stays below BVCEO (1.4 V). In test mode, `te` at `vdd` turns on the switch `Msw` and the 50 ohm termination `Mterm`, and powers the detector pair and its replica.
 
 ## Ports
 
@@ -88,18 +88,37 @@ The datasheet, `doc/datasheet.rst`, gives the electrical characteristics as min,
 
 ![layout of lna_core](doc/plots/layout.png)
 
-The floor plan of the whole amplifier, to scale, from `make floorplan`: the core with the six coils and the balun as outlines sized by the modified Wheeler formula, and each feed as drawn. The outlines are a picture and are not part of the GDS.
+The floor plan of the whole amplifier, to scale, from `make floorplan`: the core with the six coils as outlines sized by the modified Wheeler formula, the balun as the outline of its drawing, and each feed as drawn. The coil outlines are a picture and are not part of the GDS.
 
 ![floor plan](doc/plots/floorplan.png)
+
+The drawn balun, one panel a metal (`make floorplan`):
+
+![drawn balun](doc/plots/balun.png)
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine, and it is run in CI on each configuration in `signoff/`. Only a last line of SIGNOFF PASS means signed off.
 
 - `signoff/lna_core.toml` (kind analog) checks the drawn core and its reference: DRC in the kit's KLayout decks, LVS by Magic and netgen, extraction, and the core's DC supply current at tt, slow_hot and fast_cold. It ends SIGNOFF PASS.
-- `signoff/lna.toml` (kind models) holds every locked row, the model's rows and the project's own rows, on the extracted core. It ends SIGNOFF PASS, and `signoff/pending` is empty.
+- `signoff/lna.toml` (kind models) holds every locked row, the model's rows and the project's own rows, on the extracted core. It ends SIGNOFF PASS.
+- `signoff/balun.toml` (kind analog) checks the drawn balun. Its DRC passes. LVS, extraction and a measured row can't be had for a metal-only cell whose model is coupled inductors, so those three items stand in `signoff/pending` with reasons that start with 'tool:', and `tests/test_balun_layout.py` traces the windings instead. It ends SIGNOFF OPEN.
 
-Six faults are planted and caught (`tests/faults/`): a long cascode base coil (ringing), the cascode base coil returned to `vdd3` (Q1 headroom), a stale output route in the layout (loading by the test blocks), the `vdd3` decoupling left out beside `Ct` in the layout, whose longer route the route file then carries (balun resonance), a resistive cascode divider in the schematic of the drawn core, which LVS catches, and the balun primary entered as 42 pH for 32 pH. The last one is judged twice: on the transistors (balun resonance) and on the model, whose fitted balun load falls below its stage-one load (model stagger). One more planted patch, `tests/faults/unrecorded_jog.patch`, is applied by `tests/test_route_trace.py` to a copy of the layout script: it draws a detour on the `e3` route without recording it, and the trace of the GDS must find it.
+Faults are planted in `tests/faults/` and applied by signoff to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `long_cascode_coil` | a long cascode base coil | ringing |
+| `cascode_supply` | the cascode base coil returned to `vdd3` | Q1 headroom |
+| `output_stub` | a stale output route in the layout | loading by the test blocks |
+| `vdd3_decap` | the `vdd3` decoupling left out beside `Ct` in the layout, whose longer route the route file then carries | balun resonance |
+| `cascode_divider` | a resistive cascode divider in the schematic of the drawn core | LVS (`signoff/lna_core.toml`) |
+| `balun_feed_swap` | the balun's primary and secondary feeds passed the wrong way round | balun resonance |
+| `balun_feed_swap_model` | the same patch, judged on the model | the model's stagger |
+| `stage_one_coil_typo` | Ld1 entered as 23 pH for 33 pH | the model's stagger |
+| `balun_coupling_swap` | the solved couplings carried into the balun model the wrong way round | ripple |
+
+Two more planted patches are applied by tests to a copy of a layout script: `tests/faults/unrecorded_jog.patch` draws a detour on the `e3` route without recording it, which the trace of the core's GDS must find (`tests/test_route_trace.py`), and `tests/faults/balun_short.patch` joins the balun's windings with a TopVia2 array, which the trace of the balun must find (`tests/test_balun_layout.py`).
 
 ## Use
 
