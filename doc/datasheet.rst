@@ -158,13 +158,13 @@ the one large input level given here. We give no rating beyond what was run.
      - -10 dBm from 50 ohm
      - The level of the loopback bench. No higher level was simulated.
 
-Under a -25 dBm tone at fast_cold, Q3's VCE peaks at 1.442 V, from 1.222 V at
-rest (``make breakdown``, extracted core). This is 42 mV above the BVCEO
+Under a -25 dBm tone at fast_cold, Q3's VCE peaks at 1.474 V, from 1.220 V at
+rest (``make breakdown``, extracted core). This is 74 mV above the BVCEO
 minimum, for part of each cycle. BVCEO is
 specified with the base open. Q3's base is driven from a low impedance, so
 the design takes as its limit under a tone the voltage at which the base
 current of the Q3 pair reverses. That voltage is 1.735 V at the
-quiescent emitter current, which leaves 0.29 V. Input power above -25 dBm has
+quiescent emitter current, which leaves 0.26 V. Input power above -25 dBm has
 not been simulated.
 
 Operating conditions
@@ -263,55 +263,55 @@ Normal mode
      - Unit
    * - Transducer gain, lowest from 57 to 64 GHz
      - at least 10
-     - 12.69 (slow_hot)
-     - 17.31
-     - 19.14 (fast_cold)
+     - 12.45 (slow_hot)
+     - 16.88
+     - 18.36 (fast_cold)
      - dB
    * - Gain ripple, highest less lowest from 57 to 64 GHz
      - at most 3
-     - 0.87 (tt)
-     - 0.87
-     - 1.86 (slow_hot)
+     - 0.77 (tt)
+     - 0.77
+     - 1.95 (fast_cold)
      - dB
    * - Noise figure, highest from 57 to 64 GHz
      - at most 6.5
-     - 2.90 (fast_cold)
-     - 3.94
-     - 5.53 (slow_hot)
+     - 2.95 (fast_cold)
+     - 4.02
+     - 5.61 (slow_hot)
      - dB
    * - Noise figure, lowest from 57 to 64 GHz
      -
-     - 2.77 (fast_cold)
-     - 3.74
-     - 5.16 (slow_hot)
+     - 2.86 (fast_cold)
+     - 3.89
+     - 5.38 (slow_hot)
      - dB
    * - S11, highest from 57 to 64 GHz
      - at most -7
-     - -15.16 (tt)
-     - -15.16
-     - -9.65 (fast_cold)
+     - -15.13 (tt)
+     - -15.13
+     - -9.70 (fast_cold)
      - dB
    * - Rollett K, lowest from 1 to 100 GHz
      - above 1
-     - 7.64 (fast_cold)
-     - 11.46
-     - 17.25 (slow_hot)
+     - 6.46 (fast_cold)
+     - 10.07
+     - 16.52 (slow_hot)
      -
    * - \|Delta\|, highest from 1 to 100 GHz
      - below 1
-     - 0.908 (slow_hot)
-     - 0.910
-     - 0.912 (fast_cold)
+     - 0.897 (slow_hot)
+     - 0.900
+     - 0.901 (fast_cold)
      -
    * - Gain of a -35 dBm, 60.5 GHz tone in transient, from a supply ramp
      - at least 10
-     - 13.98 (slow_hot)
-     - 18.15
-     - 20.74 (fast_cold)
+     - 13.62 (slow_hot)
+     - 17.66
+     - 20.13 (fast_cold)
      - dB
    * - Ringing left in the quiet interval after the ramp (project row)
      - at most 1
-     - 0.010 (fast_cold)
+     - 0.011 (fast_cold)
      - 0.032
      - 0.177 (slow_cold)
      - mV
@@ -343,9 +343,9 @@ from a supply ramp.
      - Unit
    * - Supply power
      - at most 20, at tt
-     - 12.86 (slow_cold)
-     - 17.95
-     - 22.52 (fast_cold)
+     - 12.85 (slow_cold)
+     - 17.94
+     - 22.49 (fast_cold)
      - mW
    * - Stage one current (in Le1)
      -
@@ -356,8 +356,8 @@ from a supply ramp.
    * - Stage two current (in Le3)
      -
      - 4.30 (slow_cold)
-     - 5.72
-     - 6.96 (fast_cold)
+     - 5.71
+     - 6.94 (fast_cold)
      - mA
    * - Q1 collector-emitter voltage
      - at least 0.4
@@ -367,13 +367,13 @@ from a supply ramp.
      - V
    * - Q3 collector-emitter voltage (project row)
      - at most 1.4
-     - 1.142 (slow_hot)
-     - 1.181
-     - 1.218 (fast_cold)
+     - 1.140 (slow_hot)
+     - 1.179
+     - 1.216 (fast_cold)
      - V
 
 The power row of the specification holds at typical only. At fast_cold, with
-1.575 V, the IP takes 22.52 mW.
+1.575 V, the IP takes 22.49 mW.
 
 Stagger tuning
 ~~~~~~~~~~~~~~
@@ -396,16 +396,16 @@ run.
      - fast_cold
    * - Stage one load, at ``c2`` (project row)
      - 55 to 59
-     - 58.5
-     - 56.25
-     - 56.75
-     - 61
+     - 58.75
+     - 56.5
+     - 57
+     - 61.25
    * - Balun primary, at ``c3`` (project row)
      - 63 to 68
-     - 64.5
-     - 61.75
-     - 62
-     - 67.5
+     - 65
+     - 62.25
+     - 62.5
+     - 68
 
 At tt the stage gains tilt in opposite directions across the band.
 
@@ -418,13 +418,13 @@ At tt the stage gains tilt in opposite directions across the band.
      - 60.5 GHz
      - 64 GHz
    * - Stage one, ``c2`` over the source EMF
-     - 7.63
-     - 7.21
-     - 6.09
+     - 6.46
+     - 6.12
+     - 4.96
    * - Stage two, differential output over ``c2``
-     - 7.09
-     - 7.90
-     - 8.20
+     - 7.58
+     - 8.50
+     - 8.91
 
 Test mode
 ~~~~~~~~~
@@ -446,15 +446,15 @@ untrimmed, with the tables of ``data/`` used unchanged at every corner.
      - Unit
    * - Test-mode gain error
      - at most 2
-     - 0.15 (slow_cold)
-     - 0.37
-     - 0.85 (fast_cold)
+     - 0.16 (slow_cold)
+     - 0.38
+     - 0.87 (fast_cold)
      - dB
    * - Gain shift by the disabled test blocks, largest from 57 to 64 GHz
      - at most 0.3
-     - 0.034 (slow_cold)
-     - 0.072
-     - 0.095 (fast_cold)
+     - 0.026 (slow_hot)
+     - 0.057
+     - 0.084 (fast_cold)
      - dB
    * - ``te`` less ``det``, tone off
      -
@@ -464,27 +464,27 @@ untrimmed, with the tables of ``data/`` used unchanged at every corner.
      - mV
    * - Gain with ``te`` high and 50 ohm at every port, lowest from 57 to 64 GHz
      -
-     - 8.96 (slow_hot)
-     - 13.33
-     - 16.32 (fast_cold)
+     - 8.74 (slow_hot)
+     - 12.93
+     - 15.52 (fast_cold)
      - dB
    * - S11 with ``te`` high, highest from 57 to 64 GHz
      -
-     - -10.38 (slow_hot)
+     - -10.29 (slow_hot)
      - -7.59
-     - -6.03 (fast_cold)
+     - -6.07 (fast_cold)
      - dB
    * - Rollett K with ``te`` high, lowest from 1 to 100 GHz
      -
-     - 20.87 (fast_cold)
-     - 26.60
-     - 35.04 (slow_hot)
+     - 22.80 (fast_cold)
+     - 29.17
+     - 38.54 (slow_hot)
      -
    * - \|Delta\| with ``te`` high, highest from 1 to 100 GHz
      -
-     - 0.471 (slow_hot)
-     - 0.472
-     - 0.483 (slow_cold)
+     - 0.462 (fast_cold)
+     - 0.463
+     - 0.474 (slow_cold)
      -
 
 The gain shift compares the amplifier, with ``te`` low, against the extracted
@@ -516,7 +516,7 @@ specification's limits, and K is that of the normal mode.
 .. image:: plots/testmode_error.png
    :alt: test-mode estimate less AC gain at 57, 60.5 and 64 GHz at the four corners
 
-The drawn core ``lna_core`` is 267.6 um by 110.5 um. Q1, the Q2 pair and the
+The drawn core ``lna_core`` is 266.2 um by 110.5 um. Q1, the Q2 pair and the
 Q3 pair sit in one row under the top edge, which is the coil edge: every coil
 terminal reaches it on TopMetal2, each coil's two ends side by side. The
 detector pair and its replica form an ABBA column, and the detector couplers
@@ -584,7 +584,7 @@ about 0.9 ns, and the detector pair's own heating under the tone adds a tail
 of a few ns. The loopback bench holds the tone for 10 ns, reads each pin as
 its mean over whole tone periods in the last 1 ns, and fails if that reading
 differs from one taken 2 ns earlier by more than 0.05 dB. In the datasheet run
-the change was 0.004 to 0.009 dB. A DC voltmeter integrates for much longer
+the change was 0.004 to 0.008 dB. A DC voltmeter integrates for much longer
 than 10 ns, so the wait is not a burden. The second tone-on reading guards
 against thermal tails longer than the bench covers.
 
@@ -640,33 +640,33 @@ loopback bench with ``rfin`` open.
      - Coupler ratio C (dB)
      - Input power (dBm)
    * - 57
-     - 0.35669
-     - -24.179
+     - 0.35678
+     - -24.180
      - -34.18
    * - 60.5
-     - 0.35812
-     - -23.872
+     - 0.35859
+     - -23.873
      - -33.87
    * - 64
-     - 0.35807
+     - 0.35933
      - -23.605
      - -33.60
 
 A worked case from the datasheet run, tt at 60.5 GHz:
 
 * tone off, ``te`` at 1.49997 V, both drops 289.884 mV, so m is 1,
-* tone on, ``te`` less ``det`` 307.261 mV and ``te`` less ``detref``
-  289.832 mV, so r is 1.06013,
-* the inverse of I0 is 0.4868, and with VT of 25.865 mV and k of 0.35812 the
-  amplitude is 35.16 mV a side,
-* the output power is -16.07 dBm and the input power -33.87 dBm, so the
-  estimate is 17.80 dB, against an AC gain of 18.13 dB.
+* tone on, ``te`` less ``det`` 305.397 mV and ``te`` less ``detref``
+  289.838 mV, so r is 1.05368,
+* the inverse of I0 is 0.4603, and with VT of 25.865 mV and k of 0.35859 the
+  amplitude is 33.20 mV a side,
+* the output power is -16.57 dBm and the input power -33.87 dBm, so the
+  estimate is 17.31 dB, against an AC gain of 17.63 dB.
 
 Two sensitivities follow from the formula and were not simulated. VT enters
 the amplitude directly, so an error of dT in the die temperature moves the
 estimate by 20 log10(1 + dT/T), about 0.28 dB for 10 K near 300 K. For a small
 tone the output power follows the tone's step in ``te`` less ``det``. The
-smallest step in the datasheet run is 4.0 mV (slow_hot, 64 GHz), where a
+smallest step in the datasheet run is 3.8 mV (slow_hot, 64 GHz), where a
 reading error of 0.1 mV in it moves the estimate by about 0.11 dB.
 
 Expected readings
@@ -674,7 +674,7 @@ Expected readings
 
 The readings of the datasheet run, which a good die should resemble. The
 tone-off drops of the pair and the replica are equal to 1 uV, and with the
-tone on the replica drop falls by only 0.03 to 0.06 mV.
+tone on the replica drop falls by only 0.03 to 0.05 mV.
 
 .. list-table::
    :header-rows: 1
@@ -688,23 +688,23 @@ tone on the replica drop falls by only 0.03 to 0.06 mV.
    * - tt
      - 1.49997
      - 289.884
-     - 304.818, 307.261, 305.012
-     - 289.840, 289.832, 289.839
+     - 302.670, 305.397, 303.611
+     - 289.846, 289.838, 289.843
    * - slow_hot
      - 1.42497
      - 280.823
-     - 286.137, 285.844, 284.796
-     - 280.787, 280.788, 280.795
+     - 285.525, 285.446, 284.585
+     - 280.791, 280.791, 280.797
    * - slow_cold
      - 1.42498
      - 239.913
-     - 255.314, 254.685, 251.621
-     - 239.854, 239.857, 239.869
+     - 253.348, 253.196, 250.606
+     - 239.862, 239.862, 239.872
    * - fast_cold
      - 1.57496
      - 301.720
-     - 329.297, 343.833, 346.305
-     - 301.685, 301.667, 301.664
+     - 324.763, 338.218, 341.177
+     - 301.691, 301.674, 301.670
 
 .. list-table::
    :header-rows: 1
@@ -715,23 +715,23 @@ tone on the replica drop falls by only 0.03 to 0.06 mV.
      - Estimate at 57, 60.5, 64 GHz (dB)
      - Estimate less AC gain (dB)
    * - tt
-     - 1.0517, 1.0601, 1.0523
-     - 17.50, 17.80, 16.94
-     - -0.23, -0.33, -0.37
+     - 1.0442, 1.0537, 1.0475
+     - 16.83, 17.31, 16.50
+     - -0.22, -0.32, -0.38
    * - slow_hot
-     - 1.0191, 1.0180, 1.0142
-     - 14.73, 14.15, 12.87
-     - +0.18, +0.16, +0.17
+     - 1.0169, 1.0166, 1.0135
+     - 14.20, 13.78, 12.60
+     - +0.19, +0.15, +0.15
    * - slow_cold
-     - 1.0645, 1.0618, 1.0490
-     - 16.96, 16.44, 15.18
-     - +0.15, +0.02, -0.05
+     - 1.0562, 1.0556, 1.0448
+     - 16.38, 15.98, 14.76
+     - +0.16, +0.02, -0.06
    * - fast_cold
-     - 1.0915, 1.1398, 1.1480
-     - 18.46, 19.91, 19.88
-     - -0.68, -0.77, -0.85
+     - 1.0765, 1.1211, 1.1310
+     - 17.69, 19.29, 19.33
+     - -0.67, -0.77, -0.87
 
-The coupler itself moves with the corner by -0.27 to +0.47 dB against its tt
+The coupler itself moves with the corner by -0.27 to +0.46 dB against its tt
 table, and this is part of the error above.
 
 Pass window
@@ -750,22 +750,22 @@ the bound that sign-off holds at every corner and over mismatch. A die whose
 gain meets 10 dB then reads at least 10 - 2 = 8 dB, so the window rejects no
 such die. The simulated errors sit inside the allowance with room to spare:
 
-* 0.15 to 0.85 dB over the four corners (datasheet run, table above),
-* 0.20 to 0.53 dB over 8 mismatch samples at tt and 0.70 to 1.00 dB over 8 at
+* 0.16 to 0.87 dB over the four corners (datasheet run, table above),
+* 0.23 to 0.46 dB over 8 mismatch samples at tt and 0.70 to 0.97 dB over 8 at
   fast_cold (``signoff run
   signoff/lna.toml``, from the README, section Results),
 * 1.43 dB at worst at the crossings, with ss HBT and bcs passives (``make
   crossings``, from the design notes, section Crossings),
-* 0.33 dB at worst with ``te`` read 10 mV apart at slow_hot, and 0.86 dB at
+* 0.34 dB at worst with ``te`` read 10 mV apart at slow_hot, and 0.88 dB at
   worst for any drift case at fast_cold (``make drift``, below), with the load
   at its nominal value.
 
 The window is a screen and not a measurement of the gain row. With the full
 allowance, a die reading 8 dB could have a gain as low as 6 dB. A window based
-on the simulated worst corner error instead would be 10 - 0.85 = 9.15 dB, but
+on the simulated worst corner error instead would be 10 - 0.87 = 9.13 dB, but
 it would rest on figures that sign-off does not hold. The lowest estimate in
-the datasheet run is 12.87 dB (slow_hot, 64 GHz), so a die reading between
-8 dB and about 13 dB passes but lies outside every simulated corner, and is
+the datasheet run is 12.60 dB (slow_hot, 64 GHz), so a die reading between
+8 dB and about 12.6 dB passes but lies outside every simulated corner, and is
 worth noting.
 
 Drift between readings
@@ -786,26 +786,26 @@ estimate, worst of 57, 60.5 and 64 GHz.
      - slow_hot (dB)
      - fast_cold (dB)
    * - Nominal
-     - 0.18
-     - 0.85
+     - 0.19
+     - 0.87
    * - Die 10 K hotter at the tone-on reading, VT at that temperature
      - 0.18
-     - 0.83
+     - 0.85
    * - ``te`` 10 mV higher at the tone-on reading
-     - 0.18
-     - 0.86
+     - 0.19
+     - 0.88
    * - Detector pair 0.1 K warmer than the replica
-     - 0.18
-     - 0.86
+     - 0.19
+     - 0.87
    * - ``te`` read 10 mV away from ``det`` and ``detref``
-     - 0.33
-     - 0.73
+     - 0.34
+     - 0.74
    * - Output load 20 percent high
-     - 1.13
-     - 0.49
+     - 1.11
+     - 0.50
    * - Output load 20 percent low
-     - 1.07
-     - 2.19
+     - 1.03
+     - 2.17
 
 The procedure therefore tolerates:
 
@@ -816,7 +816,7 @@ The procedure therefore tolerates:
 * ``te`` read 10 mV away from ``det`` and ``detref``.
 
 The output load is the condition that matters. At fast_cold a load 20 percent
-low takes the error to 2.19 dB, beyond the 2 dB of the specification's row,
+low takes the error to 2.17 dB, beyond the 2 dB of the specification's row,
 so the tester's load must be within 10 percent of 100 ohm differential. If the
 shift scales with the load error, a load 10 percent low costs about 0.8 dB on
 top of the nominal error, which keeps the estimate within 2 dB. Only the two
@@ -830,7 +830,8 @@ Behavioural model
 ``model/lna.va`` is a Verilog-A model of the amplifier and its detector for
 system simulation, compiled by OpenVAF. It is continuous-time and small: its run in the
 model bench (a small-signal sweep, a noise run and 46 tone levels in one
-transient) took 0.95 s in ngspice at tt. It reads as the equations below, with every parameter
+transient) took 0.95 s in ngspice at tt, timed on the core before it was
+redrawn for its coils. It reads as the equations below, with every parameter
 extracted at one corner from block runs on the extracted core.
 
 * The input is the pad capacitance ``cpad`` at ``rfin`` with a series
@@ -843,9 +844,9 @@ extracted at one corner from block runs on the extracted core.
   voltage, into the balun primary tank ``g2``, ``l2``, ``c2``.
 * The balun is an ideal transformer of turns ratio ``turns`` with its centre
   tap at ground. The ratio is fitted, because the drawn windings couple at k
-  0.6 and do not act as an ideal 1:2. Each half of the secondary carries half
-  of the series loss ``rs`` (thermal noise at the die temperature) and of the
-  leakage ``ls``.
+  0.6 and do not act as an ideal 1:2, and it comes out near 0.96 at every
+  corner. Each half of the secondary carries half of the series loss ``rs``
+  (thermal noise at the die temperature) and of the leakage ``ls``.
 * The noise of each stage is referred to its input. Stage one has a series
   voltage ``en1`` ahead of the input network, a current ``ib1`` across
   ``cin`` and a current ``ic1`` into its tank. Stage two has a series voltage
@@ -857,7 +858,7 @@ extracted at one corner from block runs on the extracted core.
   ``idet0 I0(kdet a/VT)``, the law that the tester procedure inverts.
 
 The stagger tuning shows in the parameters: the stage-one load peaks near
-59.75 GHz and the balun load near 63.75 GHz at tt.
+61 GHz and the balun load near 64.25 GHz at tt.
 
 Extraction
 ~~~~~~~~~~
@@ -880,8 +881,8 @@ is kept between runs.
      - ``g1``, ``l1``, ``c1``, ``rx2``, ``cx2``
    * - Stage two with ``c2`` driven from a low impedance, AC and current
        injected at ``c3``
-     - ``g2``, ``l2``, ``c2``, ``rs``, ``ls`` from the impedance at ``c3``
-       and the output over ``c3``, then ``gm2``
+     - ``g2``, ``l2``, ``c2``, ``rs``, ``ls``, ``turns`` from the impedance
+       at ``c3`` and the output over ``c3``, then ``gm2``
    * - Same, noise at the output
      - ``en2``
    * - Whole amplifier, noise at the output
@@ -896,14 +897,15 @@ is kept between runs.
 The fits are least squares on the logarithm of the complex response from 52 to
 69 GHz, and the noise fit is non-negative least squares on the relative power.
 A fit that misses its run by more than 1.5 dB stops the bench. In the run
-below the worst misses over the four corners are 0.41 dB (input), 0.69 dB
-(stage-one load), 0.96 dB (gm1), 0.75 dB (balun), 0.45 dB (gm2) and 0.54 dB
-(noise). The tank conductances ``g1`` and ``g2`` fit to their lower bound of
-0.1 uS, so the loss of each tank sits in ``rx2`` and ``rs``, and at tt and
-fast_cold the stage-one tank capacitance ``c1`` fits to its lower bound of
-0.01 fF, so that tank's capacitance sits in ``cx2``. The noise fit leaves
-``ib1`` at zero at every corner but fast_cold, where it leaves ``ic1`` at zero
-instead.
+below the worst misses over the four corners are 0.39 dB (input), 0.48 dB
+(stage-one load), 0.74 dB (gm1), 0.21 dB (balun), 0.22 dB (gm2) and 0.70 dB
+(noise). The stage-one tank conductance ``g1`` fits to its lower bound of
+0.1 uS, so that tank's loss sits in ``rx2``, and the balun's series loss
+``rs`` fits to its lower bound of 0.01 ohm, so the balun's loss sits in
+``g2``. At every corner the stage-one tank capacitance ``c1`` fits to its
+lower bound of 0.01 fF, so that tank's capacitance sits in ``cx2``. The noise
+fit leaves ``ib1`` and ``ic1`` at zero at every corner, so stage one's noise
+sits in ``en1``.
 
 Figures
 ~~~~~~~
@@ -924,72 +926,72 @@ stretch rows, which are figures of the model.
      - fast_cold
    * - Peak gain, model less transistors (dB, magnitude)
      - at most 1
-     - 0.063
-     - 0.132
-     - 0.079
-     - 0.110
+     - 0.143
+     - 0.055
+     - 0.109
+     - 0.039
    * - Input 1 dB compression at 60.5 GHz (dBm, model)
      - at least -25
-     - -17.0
-     - -15.2
-     - -17.3
-     - -18.5
+     - -15.5
+     - -14.2
+     - -16.1
+     - -16.7
    * - Noise figure, highest less lowest from 57 to 64 GHz (dB, model)
      - at most 1
-     - 0.43
-     - 0.81
-     - 0.53
-     - 0.25
+     - 0.29
+     - 0.55
+     - 0.39
+     - 0.15
    * - Peak gain, extracted transistors (dB)
      -
-     - 18.18
-     - 14.55
-     - 16.85
-     - 20.87
+     - 17.65
+     - 14.05
+     - 16.30
+     - 20.31
    * - Peak gain, model (dB)
      -
-     - 18.12
-     - 14.69
-     - 16.93
-     - 20.76
+     - 17.51
+     - 13.99
+     - 16.19
+     - 20.35
    * - Highest noise figure from 57 to 64 GHz, model (dB)
      -
-     - 4.07
-     - 5.77
      - 4.12
-     - 2.97
+     - 5.81
+     - 4.18
+     - 2.99
    * - Highest noise figure from 57 to 64 GHz, transistors (dB)
      -
-     - 3.94
-     - 5.53
-     - 3.95
-     - 2.90
+     - 4.02
+     - 5.61
+     - 4.02
+     - 2.95
    * - Noise figure spread, transistors (dB)
      -
-     - 0.20
-     - 0.37
-     - 0.20
      - 0.13
+     - 0.23
+     - 0.12
+     - 0.09
    * - Stage-one load peak, model (GHz)
      -
-     - 59.75
-     - 57.00
-     - 57.75
-     - 62.50
+     - 61.00
+     - 58.25
+     - 59.00
+     - 63.75
    * - Balun load peak, model (GHz)
      -
-     - 63.75
-     - 61.00
-     - 61.25
-     - 66.75
+     - 64.25
+     - 61.50
+     - 61.75
+     - 67.50
 
 The model's compression point is conservative. ``make compression`` drives the
 extracted transistors at tt with -35 to -11 dBm at 60.5 GHz and gives an input
-1 dB compression point of -14.8 dBm, against -17.0 dBm from the model at tt.
-The tanh is fitted at one drive, where it already compresses by about 1.5 dB,
-and its knee is softer than the transistors'. ``make compression`` runs at tt
-only, so the model's compression point at the other corners has no
-transistor counterpart.
+1 dB compression point of -13.9 dBm, against -15.5 dBm from the model at tt.
+Each tanh is fitted at one drive, where at tt stage one already compresses by
+1.5 dB and stage two by 0.8 dB, and its knee is softer than the transistors'.
+``make compression`` runs at tt only, so the model's compression point at the
+other corners has no transistor counterpart.
 
 Compiling and instantiating
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1007,11 +1009,12 @@ are:
    .control
    pre_osdi build/model/lna.osdi
    .endc
-   .model lna_tt lna cpad=45.46f rin=26.89 lin=234.4p cin=40.71f
-   + gm1=45.05m imax1=8.103m g1=0.1u l1=62.12p c1=0.01f rx2=10.00 cx2=116.4f
-   + gm2=54.34m imax2=19.70m g2=0.1u l2=46.21p c2=128.7f rs=67.98 ls=62.87p
-   + en1=2.993e-19 ib1=0 ic1=7.624e-22 en2=5.890e-19
-   + kdet=0.3581 idet0=24.16u te0=1.5 rdet=12k cdet=40f
+   .model lna_tt lna cpad=45.22f rin=27.32 lin=231.5p cin=41.17f
+   + gm1=45.88m imax1=8.762m g1=0.1u l1=57.65p c1=0.01f rx2=10.54 cx2=120.9f
+   + gm2=47.24m imax2=18.81m g2=6.875m l2=61.67p c2=98.40f turns=0.9615
+   + rs=0.01 ls=92.36p
+   + en1=5.915e-19 ib1=0 ic1=0 en2=6.261e-19
+   + kdet=0.3586 idet0=24.16u te0=1.5 rdet=12k cdet=40f
    n1 rfin outp outn te det detref lna_tt
 
 The ports are ``rfin``, ``outp``, ``outn``, ``te``, ``det`` and ``detref``,

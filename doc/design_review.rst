@@ -128,9 +128,10 @@ signed off before it was redrawn for its coils (E1 to E7 below).
        capacitance and read the resonance 8 to 9 GHz high.
      - serious
      - Stage one's load (Ld1 with ``Rd1``, an rppd across it) resonates near
-       57 GHz in the assembled amplifier (58.5 GHz at tt), and the balun
-       primary (35 pH with ``Ct``) near 64 GHz (64.5 GHz at tt). Both stage
-       benches now load the tank with the whole amplifier.
+       57 GHz in the assembled amplifier, and the balun primary with
+       ``Ct`` near 64 GHz (58.75 and 65.0 GHz at tt in the sign-off run of
+       the drawn balun). Both stage benches now load the tank with the
+       whole amplifier.
      - Project rows ``stage1_resonance`` and ``balun_resonance`` at tt, and
        the locked rows at four corners.
    * - D2
@@ -315,7 +316,8 @@ extracted core.
        (partial self-inductance over the Metal1 ground) and writes
        ``build/layout/routes.sp``, which ``netlist/coils.sp`` reads.
      - Project row ``stability_routes`` (K at fast_cold with every route
-       raised by half, 3.99), ``tests/test_inductance.py`` (known answers),
+       raised by half, 3.19 in the sign-off run of the drawn balun),
+       ``tests/test_inductance.py`` (known answers),
        and the cascode base raised by half in ``doc/notes.rst``.
 
 Review of the core redrawn for its coils

@@ -15,13 +15,13 @@ Sizes and currents
 at 85 C) and prints the first-cut sizes against the netlist. The netlist moved
 from the first cut in these places:
 
-* Q1 runs at 0.62 mA per Nx, above the 85 C noise optimum of 0.29 mA per Nx.
+* Q1 runs at 0.60 mA per Nx, above the 85 C noise optimum of 0.29 mA per Nx.
   The cost is about 0.1 dB of NFmin at 60.5 GHz, and the higher current keeps
   stage-one gain at slow_hot, which sets the gain and noise margins there.
-* The stage currents at tt are 4.83 mA and 5.72 mA (``bias``, emitter
+* The stage currents at tt are 4.83 mA and 5.71 mA (``bias``, emitter
   currents in Le1 and Le3, datasheet run on the extracted core). Power at tt
-  is 17.95 mW against 20 mW.
-* Ld1 is 37.5 pH against the 84 pH that resonates c2 alone at 57 GHz,
+  is 17.94 mW against 20 mW.
+* Ld1 is 33 pH against the 92 pH that resonates c2 alone at 57 GHz,
   because ``Rd1``, Q3's Miller capacitance and the core wiring all pull the
   tank down.
 * The cascode base inductance is 11.2 pH in all: a 2 pH strap between the
@@ -31,12 +31,12 @@ from the first cut in these places:
 Stagger tuning
 --------------
 
-Stage one's load is Ld1 (37.5 pH) with ``Rd1`` (rppd, 2 um by 5.9 um) across
-it, and peaks at 58.5 GHz in the assembled amplifier at tt. The balun primary
-(32 pH, with 3.7 pH of feed at each end and the ``c3`` and ``vdd3`` routes) is
-resonated by ``Ct`` (cap_cmim, 7.4 um square) at the ``c3`` and ``vdd3``
-terminals and peaks at 64.5 GHz. Both figures are from the datasheet run and
-``signoff run signoff/lna.toml`` on the extracted core (rows
+Stage one's load is Ld1 (33 pH) with ``Rd1`` (rppd, 2 um by 5.9 um) across
+it, and peaks at 58.75 GHz in the assembled amplifier at tt. The balun primary
+(the drawn 48.5 pH, with 3.8 pH of feed at each end and the ``c3`` and
+``vdd3`` routes) is resonated by ``Ct`` (cap_cmim, 6.0 um square) at the
+``c3`` and ``vdd3`` terminals and peaks at 65 GHz. Both figures are from the
+datasheet run and ``signoff run signoff/lna.toml`` on the extracted core (rows
 ``stage1_resonance`` and ``balun_resonance``). The stage benches inject a
 current at ``c2`` or ``c3`` of the whole amplifier, so stage two with its
 balun and load sits on ``c2``, and the balun is read with ``c2`` held by a
@@ -121,25 +121,27 @@ times every amount by which a gain falls below 12.5 dB, an S11 rises above
 to 58.5 GHz (stage one) or 63.5 to 67.5 GHz (balun). The best point (Lg
 165.3, Le1 24.0, Lint 22.8, Ld1 37.1, Le3 16.5 and a 32.3 pH primary) scored
 2.30 dB. It was rounded to Lg 165, Le1 24, Lint 24, Ld1 37.5, Le3 16.5 and a
-32 pH primary, which ``netlist/coils.sp`` holds. Lint went to 24 pH because
+32 pH primary, which held until the balun was drawn (section Output balun).
+Lint went to 24 pH because
 the floor plan found no room for Lg with Le1 at 24 pH and Lint at 23 pH, and
 Ld1 to 37.5 pH to keep stage one at 58.5 GHz rather than 58.75 GHz, against
 its 59 GHz limit, for 0.07 dB more ripple. The feeds follow the windings, so
 the route file was written again from them.
 
-The rows at both ends of the route error, from the datasheet run on the
-extracted core (the project rows ``gain_routes``, ``ripple_routes``,
-``s11_routes`` and ``nf_routes`` hold the binding corners):
+The rows at both ends of the route error on the present tree, with the drawn
+balun and its retune, from the datasheet run on the extracted core (the
+project rows ``gain_routes``, ``ripple_routes``, ``s11_routes`` and
+``nf_routes`` hold the binding corners):
 
 =================== ====== ========= ========= =========
 Row, routes at      Corner 0.7       1.0       1.4
 =================== ====== ========= ========= =========
-Gain, lowest (dB)   sh     12.67     12.69     12.68
-Ripple (dB)         sh     1.38      1.86      2.37
-Ripple (dB)         fc     2.21      1.73      1.08
-S11, highest (dB)   sh     -11.87    -10.92    -9.46
-S11, highest (dB)   fc     -9.79     -9.65     -9.42
-NF, highest (dB)    sh     5.57      5.53      5.55
+Gain, lowest (dB)   sh     12.30     12.45     12.61
+Ripple (dB)         sh     1.19      1.60      2.07
+Ripple (dB)         fc     2.40      1.95      1.34
+S11, highest (dB)   sh     -12.14    -11.20    -9.75
+S11, highest (dB)   fc     -9.82     -9.70     -9.50
+NF, highest (dB)    sh     5.73      5.61      5.56
 =================== ====== ========= ========= =========
 
 Here sh is slow_hot and fc fast_cold. The re-centre also brought the loading
@@ -180,7 +182,7 @@ nothing in them is typed in. The bookkeeping is in ``layout/routes.py``:
   ends of a coil, whose currents run in opposite senses, lose twice their
   mutual from the loop. Every pair of routes with k of at least 0.01 is
   carried (31 pairs), not only the two ends of each coil. The largest left
-  out is k 0.0100 (``b2`` and ``e1``). Halves in parallel and bars at right
+  out is k 0.0094 (``c3`` and ``vss_ct``). Halves in parallel and bars at right
   angles are given no mutual.
 * The writer checks that the routes' inductance matrix is positive
   definite, because a set of k that is not would make energy.
@@ -226,9 +228,9 @@ cc        5.8 um TopMetal2, 23.9 um Metal5 strap, Q3  10.53
 e3        10.5 um TopMetal2, 3.4 um wide              3.35     4.21 with
                                                                ``vss``
 vss, Le3  23.8 um TopMetal2 down to the plane         10.97
-c3        7.3 um TopMetal2 on Ct's top plate          2.28     0.25 with
+c3        6.6 um TopMetal2 on Ct's top plate          1.97     0.23 with
                                                                ``vdd3``
-vdd3      3.5 um Metal5 riser, 9.2 um TopMetal1       4.19
+vdd3      3.5 um Metal5 riser, 7.8 um TopMetal1       3.55
 vss, ct   14.0 um TopMetal2 down to the plane         5.34
 ========= =========================================== ======== ===========
 
@@ -246,7 +248,7 @@ Three stretches of drawn RF metal are recorded but not carried, and the
 route file says so with the reason:
 
 * The Q3 collector bus from the centre of the pair to ``Ct``, with the
-  TopMetal1 drop onto ``Ct``'s top plate (9.3 pH), is in series with the
+  TopMetal1 drop onto ``Ct``'s top plate (9.1 pH), is in series with the
   collector current and outside the tank loop, which closes at ``Ct`` on
   the terminals.
 * The ``outp`` and ``outn`` columns above the detector couplers (1.4 pH
@@ -325,8 +327,13 @@ changed it by 0.2 percent, so for a pair this tight the return plane that
 the closed form assumes hardly matters. The ratio near 1 is partly a
 cancellation: the split into columns, feed and short leaves out about
 2.35 pH of mutual between the parts, and the port closes the loop over a
-2.6 um piece that no closed form holds (about 0.7 pH by Grover). The run
-took 12 minutes and 8.6 GB on 4 threads (tree of the re-centred coils).
+2.6 um piece that no closed form holds (about 0.7 pH by Grover). The solve
+was first run on the tree of the re-centred coils (12 minutes, 8.6 GB on 4
+threads) and again on the tree of the drawn balun, after its EMerge set-up
+moved into ``layout/em_setup.py``, which it shares with the balun's solve.
+The second run gave the same figures to 0.01 pH and took 11.5 minutes and
+8.6 GB. The Lg columns and feed are 4.79 and 7.58 pH of route and 8.04 pH of
+feed on both trees.
 
 We take the closed form's error on a route as within 13 percent (the
 lossless case) and hold the rows at 0.7 and 1.4 times the computed routes,
@@ -394,7 +401,7 @@ f (GHz)    Lp (pH) La (pH) Lb (pH) k p-a   k p-b   k a-b   Q p
 The finest mesh had 1.8 um elements on the metal (1.35 um on Metal5) and
 66,424 tetrahedra. From 3.0 to 2.4 to 1.8 um the inductances moved by
 0.07 and then 0.03 percent and every coupling by less than 0.001, so the
-figures are converged. The run took 250 s on 4 threads and 9.6 GB at its
+figures are converged. The run took 262 s on 4 threads and 9.6 GB at its
 peak (tree of this retune). The generated file ``netlist/balun_em.sp``
 takes the 60.5 GHz values: a 48.5 pH primary, 49.5 pH for each half (the
 mean of the two), k 0.600 to each half (the mean of 0.607 and 0.594) and
@@ -486,9 +493,9 @@ amplifier bench passes to the top level.
 
 **Faults.** ``balun_coupling_swap`` carries the solved couplings into the
 model the wrong way round, the halves' 0.385 to the primary and the
-primary's 0.600 between the halves, and the ripple row catches it (3.2 dB at
-fast_cold in the replay). ``balun_feed_swap`` passes the secondary's feed to
-the primary and the balun row catches it (60.5 GHz at tt). The same patch
+primary's 0.600 between the halves, and the ripple row catches it (3.56 dB
+at fast_cold in the sign-off run). ``balun_feed_swap`` passes the secondary's
+feed to the primary and the balun row catches it (60.5 GHz at tt). The same patch
 judged on the model (``balun_feed_swap_model``) was first missed: the model
 bench's balun fit, an ideal 1:2 transformer with a series loss and leakage on
 the secondary, missed its block run by 1.51 dB against its 1.5 dB bar, so the
@@ -509,15 +516,16 @@ Q3 below BVCEO
 Q3's collector is fed from ``vdd3``, which an rppd of 10 um by 1.75 um drops
 from ``vdd`` and a 30 um cmim decouples, with a 20 um cmim at the ``vdd3``
 terminal for the balun's AC ground. In ``signoff run`` (extracted core)
-Q3's VCE is 1.142 V at slow_hot and 1.218 V at fast_cold, and at most 1.289 V
+Q3's VCE is 1.140 V at slow_hot and 1.216 V at fast_cold, and at most 1.302 V
 over 20 mismatch samples at fast_cold (rows ``q3_breakdown`` and
 ``q3_breakdown_mismatch``), against BVCEO of 1.4 V.
 
 Under a -25 dBm input tone at fast_cold (``make breakdown``, extracted core)
-Q3's VCE peaks at 1.442 V, from 1.222 V at rest. The base current of the Q3
+Q3's VCE peaks at 1.474 V, from 1.220 V at rest. The base current of the Q3
 pair, held at its quiescent emitter current, reverses at 1.735 V, so the
-margin is 0.29 V. On the core before it was redrawn the peak was 1.425 V;
-the larger swing comes with the retuned balun.
+margin is 0.26 V. The peak was 1.425 V on the core before it was redrawn, and
+1.442 V with the re-centred coils and the 32 pH model primary, before the
+balun was drawn.
 
 Test mode
 ---------
@@ -526,12 +534,13 @@ The tester reads ``te``, ``det`` and ``detref`` at one instant with the tone
 off and again with it on. The ratio is r = m_on / m_off with
 m = (Vte - Vdet) / (Vte - Vdetref), so a drift of ``te`` or of the die
 temperature between the two readings moves the pair and the replica together.
-The ``det`` node settles with about 0.9 ns, and the detector pair's own
+The ``det`` node settles with about 0.9 ns (measured on the core before it
+was redrawn for its coils), and the detector pair's own
 heating under the tone adds a tail of a few ns, so the bench reads the mean
 over whole periods at the end of 10 ns and fails if that reading differs from
 the one 2 ns earlier by more than 0.05 dB.
 
-The detector constant k is 0.357, 0.358 and 0.358 at 57, 60.5 and 64 GHz
+The detector constant k is 0.357, 0.359 and 0.359 at 57, 60.5 and 64 GHz
 (``make detector-k``, extracted core at tt, 40 mV a side forced onto the
 outputs). It was 0.594 on the schematic and 0.433 on the core before it was
 redrawn for its coils. The extracted wiring on the detector bases lowers the
@@ -545,18 +554,18 @@ core, worst of 57, 60.5 and 64 GHz, budget 2 dB):
 =================================================== ========= =========
 Case                                                slow_hot  fast_cold
 =================================================== ========= =========
-nominal                                             0.18      0.85
-die 10 K hotter at the tone-on reading              0.18      0.83
-``te`` 10 mV higher at the tone-on reading          0.18      0.86
-detector pair 0.1 K warmer than the replica         0.18      0.86
-``te`` read 10 mV away from ``det`` and ``detref``  0.33      0.73
-output load 20 percent high                         1.13      0.49
-output load 20 percent low                          1.07      2.19
+nominal                                             0.19      0.87
+die 10 K hotter at the tone-on reading              0.18      0.85
+``te`` 10 mV higher at the tone-on reading          0.19      0.88
+detector pair 0.1 K warmer than the replica         0.19      0.87
+``te`` read 10 mV away from ``det`` and ``detref``  0.34      0.74
+output load 20 percent high                         1.11      0.50
+output load 20 percent low                          1.03      2.17
 =================================================== ========= =========
 
 The output load is therefore a test condition of the tester procedure. At
-fast_cold the estimate already reads 0.68 to 0.85 dB low, and a load 20 percent
-low takes it a further 1.00 to 1.51 dB down, to 2.19 dB at 57 GHz, beyond the
+fast_cold the estimate already reads 0.67 to 0.87 dB low, and a load 20 percent
+low takes it a further 0.94 to 1.51 dB down, to 2.17 dB at 57 GHz, beyond the
 2 dB budget. The datasheet therefore holds the tester's load within 10 percent
 of 100 ohm. That tolerance assumes the shift scales with the load error, about
 0.8 dB for 10 percent low at fast_cold. Only the two 20 percent cases were run,
@@ -585,40 +594,44 @@ the parameters that each gives.
 ================================== ======= ========= ========= =========
 Figure                             tt      slow_hot  slow_cold fast_cold
 ================================== ======= ========= ========= =========
-peak gain, model less transistors  0.063   0.132     0.079     0.110
-input 1 dB compression (dBm)       -17.0   -15.2     -17.3     -18.5
-noise-figure spread, model (dB)    0.43    0.81      0.53      0.25
-noise-figure spread, transistors   0.20    0.37      0.20      0.13
-highest NF, model less transistors 0.12    0.24      0.18      0.08
-stage-one load peak (GHz)          59.75   57        57.75     62.5
-balun load peak (GHz)              63.75   61        61.25     66.75
+peak gain, model less transistors  0.143   0.055     0.109     0.039
+input 1 dB compression (dBm)       -15.5   -14.2     -16.1     -16.7
+noise-figure spread, model (dB)    0.29    0.55      0.39      0.15
+noise-figure spread, transistors   0.13    0.23      0.12      0.09
+highest NF, model less transistors 0.11    0.20      0.16      0.04
+stage-one load peak (GHz)          61      58.25     59        63.75
+balun load peak (GHz)              64.25   61.5      61.75     67.5
 ================================== ======= ========= ========= =========
 
-The peaks of the model's fitted loads sit within 1.5 GHz of the stage
-benches' resonances at each corner (58.5 and 64.5 GHz at tt, datasheet run). They are read on a 0.25 GHz grid, and
-the balun's is the peak of the impedance across the primary rather than from
-``c3`` to ground.
+The model's balun load peak sits 0.5 to 0.75 GHz below the stage bench's
+resonance at each corner, and its stage-one load peak 1.75 to 2.5 GHz above
+(58.75 and 65 GHz at tt, datasheet run). They are read on a 0.25 GHz grid,
+and the balun's is the peak of the impedance across the primary rather than
+from ``c3`` to ground.
 
 ``make compression`` drives the transistors at tt from -35 to -11 dBm at
-60.5 GHz and gives an input 1 dB compression point of -14.8 dBm (gain 18.12 dB
-at -35 dBm, 17.18 dB at -15 dBm). The model gives -17.0 dBm at tt, so it is
-conservative by 2.2 dB. Each tanh limit is fitted at a drive where its stage
-compresses by about 1.5 dB, and a tanh compresses more gradually than the
-transistors do below that drive.
+60.5 GHz and gives an input 1 dB compression point of -13.9 dBm (gain 17.62 dB
+at -35 dBm, 16.92 dB at -15 dBm). The model gives -15.5 dBm at tt, so it is
+conservative by 1.6 dB. Each tanh limit is fitted at one drive, where at tt
+stage one compresses by 1.5 dB and stage two by 0.8 dB (the model bench's
+block runs in the sign-off run), and a tanh compresses more gradually than
+the transistors do below that drive.
 
-The balun primary fault (``tests/faults/balun_primary_typo.patch``, 42 pH for
-32 pH) moves the model's balun load peak to 57.5 GHz and its stage-one load
-peak to 65 GHz at tt, so the project row ``model_stagger`` reads -7.5 GHz
-against at least 2 GHz. The transistors' balun resonance falls to 58.5 GHz, and
-the model still agrees with them on the peak gain to 0.11 dB, which is why the
-resonance rows are there (fault runs of ``signoff run signoff/lna.toml``).
+Before the balun was drawn, a planted balun primary fault (42 pH for the
+32 pH model primary) moved the model's balun load peak to 57.5 GHz and its
+stage-one load peak to 65 GHz at tt, so the project row ``model_stagger``
+read -7.5 GHz against at least 2 GHz. The transistors' balun resonance fell
+to 58.5 GHz, and the model still agreed with them on the peak gain to
+0.11 dB, which is why the resonance rows are there (fault runs of
+``signoff run signoff/lna.toml`` on that tree). The faults of the drawn
+balun, which replaced it, are in section Output balun.
 
 Layout
 ------
 
 ``make layout`` draws ``lna_core`` and ``reference_core`` (the same core
 without the loopback, the detector and their routing) in a few seconds. Both
-are 267.6 um by 110.5 um. The top edge is the coil edge, and every coil
+are 266.2 um by 110.5 um. The top edge is the coil edge, and every coil
 terminal reaches it on TopMetal2, each coil's two ends side by side, in this
 order from the left:
 
@@ -663,7 +676,8 @@ between the row and the coil edge, so the three ``vss`` terminals reach the
 plane on TopMetal2 columns, whose inductance is in the routes.
 
 The collector buses are 2 um of TopMetal1, good for 30 mA at 105 C (process
-specification, section 2.15), and carry at most 7.2 mA at fast_cold. The
+specification, section 2.15), and carry at most 6.9 mA at fast_cold (the
+current in Le3, datasheet run). The
 Metal1 and Metal2 straps under them carry each finger's current to the via
 stack above it.
 
@@ -765,14 +779,15 @@ Each entry gives what was seen, its cause and the fix.
   secondary. With the balun on the top edge but ``outp`` and ``outn`` still at
   the right end, the secondary feed was 71 pH. The output terminals now sit
   beside the ``vdd3`` decoupling, 10 to 20 um from ``c3`` and ``vdd3``, and
-  the feeds are 7.6 pH and 18.9 pH.
+  the feeds came to 7.6 pH and 18.9 pH for the model balun (7.5 pH and
+  18.6 pH for the drawn one).
 * **Loading by the test blocks at 0.60 dB.** Taking ``outp`` and ``outn``
   from the detector couplers, 58 um away, to their new terminals on
   TopMetal1 put 8.6 fF and 12.2 fF of wiring on the outputs, and ``testoff``
   read 0.60 dB at fast_cold against 0.3 dB. On TopMetal2 it still read
   0.52 dB. The couplers now sit right under the output terminals (1.4 fF of
   wiring a side) and the base lines run back to the quad, where they load
-  the output through the 10 fF coupler only. ``testoff`` reads 0.21 dB at
+  the output through the 10 fF coupler only. ``testoff`` then read 0.21 dB at
   fast_cold. The detector constant k fell from 0.433 to 0.358 with the
   longer base lines, and both tables were regenerated.
 * **Two layouts drawn at once.** Under ``signoff run`` the two layout faults
@@ -865,10 +880,17 @@ Routes raised by half
 
 The routes are closed-form estimates with the return taken in Metal1, and the
 stability margin is what an error in them would break first. At fast_cold,
-where the gain is highest and K lowest:
+where the gain is highest and K lowest, K is 6.46 with the routes as drawn
+(datasheet run) and 3.19 with every route raised by half. The second is the
+project row ``stability_routes`` of the sign-off run (K at fast_cold, through
+``at = {routes = 1.5}`` on the ``sparams`` bench, which scales every route of
+``netlist/coils.sp`` and keeps their couplings).
+
+The cascode base and the ringing were checked on the tree of the re-centred
+coils, before the balun was drawn, and were not run again:
 
 =================================================== ======= =============
-Case                                                K       Ringing (mV)
+Case, tree of the re-centred coils                  K       Ringing (mV)
 =================================================== ======= =============
 routes as drawn                                     7.64    0.010
 every route raised by half                          3.99    0.009
@@ -876,14 +898,11 @@ cascode base raised by half, 11.2 to 16.8 pH        3.80    0.010
 both together                                       2.03    0.009
 =================================================== ======= =============
 
-Every route raised by half is the project row ``stability_routes`` (K at
-fast_cold, through ``at = {routes = 1.5}`` on the ``sparams`` bench, which
-scales every route of ``netlist/coils.sp`` and keeps their couplings), and
-its ringing is ``tone`` with the same setting (``signoff sim signoff/lna.toml
-tone --corner fast_cold --at routes=1.5``). The first row is the datasheet
-run. The cascode base was raised by setting the Lb2 strap to 7.6 pH in a copy
-of the project and running ``sparams`` and ``tone`` at fast_cold with routes
-at 1.0 and 1.5. With routes at 1.0 the ripple then read 2.04 dB and S11
+The ringing with every route raised by half is ``tone`` with the same setting
+(``signoff sim signoff/lna.toml tone --corner fast_cold --at routes=1.5``).
+The cascode base was raised by setting the Lb2 strap to 7.6 pH in a copy of
+the project and running ``sparams`` and ``tone`` at fast_cold with routes at
+1.0 and 1.5. With routes at 1.0 the ripple then read 2.04 dB and S11
 -8.74 dB.
 
 Crossings
@@ -895,30 +914,29 @@ slow_cold, at fast_cold moved to 85 C and 1.425 V, and at the two corners of
 wcs res and cap at 1.575 V and -20 C, ss HBT with bcs res and cap at 1.425 V
 and 85 C). Every binding row was met. The closest were:
 
-* noise figure 5.51 dB (ss HBT with bcs passives),
+* noise figure 5.59 dB (ss HBT with bcs passives),
 * test-mode error 1.43 dB (ss HBT with bcs passives),
-* loading by the test blocks 0.176 dB (ss HBT with bcs passives), against
+* loading by the test blocks 0.155 dB (ff HBT with wcs passives), against
   its limit of 0.3 dB,
-* power 18.98 mW at 1.575 V (ff HBT with wcs passives, outside the tt-only row),
-* K with every route raised by half 4.13 (ff HBT with wcs passives),
-* Q3's peak VCE under a -25 dBm tone 1.422 V, 0.28 V below its base-current
+* power 18.96 mW at 1.575 V (ff HBT with wcs passives, outside the tt-only row),
+* K with every route raised by half 3.29 (ff HBT with wcs passives),
+* Q3's peak VCE under a -25 dBm tone 1.459 V, 0.24 V below its base-current
   reversal at 1.703 V (ff HBT with wcs passives).
 
-In ``make crossings`` the ``breakdown`` bench crashed in ngspice at three of
-the four crossings (see Design failures). With the simulator's check of the
-coupled inductors turned off it ran at all four (``signoff sim
-crossings/lna.toml breakdown`` at the three corners and at fast_cold moved to
-85 C and 1.425 V), and those runs give the figure above and a peak of
-1.284 V against a reversal at 1.714 V at fast and hot at 1.425 V. An earlier
-version of the bench failed at that crossing because its VBE sweep started
-at 0.8 V and Q3's bias there needs 0.800 V at 85 C, so the sweep starts at
-0.6 V.
+The ``breakdown`` bench once crashed in ngspice at three of the four
+crossings (see Design failures). With the simulator's check of the coupled
+inductors turned off in ``signoff/lna.toml`` it ran at all four in ``make
+crossings``, and at fast and hot at 1.425 V it gives a peak of 1.310 V
+against a reversal at 1.714 V. An earlier version of the bench failed at that
+crossing because its VBE sweep started at 0.8 V and Q3's bias there needs
+0.800 V at 85 C, so the sweep starts at 0.6 V.
 
 The two resonance rows hold at tt only, and the crossings run them too.
-Stage one reads outside its window at fast and hot (60.5 GHz) and the balun
-at slow_cold (62 GHz), as the corners move both tanks together. At ff HBT
-with wcs passives the largest impedance at ``c2`` moved to a second peak near
-77 GHz.
+Stage one reads outside its window at fast and hot (60.75 GHz) and the balun
+at slow_cold (62.5 GHz), as the corners move both tanks together. At ff HBT
+with wcs passives the impedance at ``c2`` passes a local peak at 59 GHz and
+then rises to the 80 GHz end of the sweep, so the stage-one bench gives no
+value there.
 None of these is a row of the specification, and the gain and ripple rows at
 the same corners were met.
 
@@ -934,35 +952,38 @@ including its script, on the extracted core:
 =========== ============
 Bench       CPU seconds
 =========== ============
-bias        2.4
-sparams     3.0
-noise       2.1
-tone        19.2
-loopback    27.2
-testoff     1.7
-stage1      2.0
-stage2      2.0
-breakdown   12.9
-detector    120.8
-model       20.9
-compression 19.5
+bias        4.3
+sparams     7.7
+noise       5.4
+tone        22.4
+loopback    32.7
+testoff     2.6
+stage1      2.9
+stage2      2.6
+breakdown   15.3
+detector    143.0
+model       28.0
+compression 24.3
 =========== ============
 
-``bash .ci/run`` on a clean clone with an empty HOME took 4 min 29 s of wall
-time on 8 cores (user CPU not recorded). It sets up the venv, draws the
-layout, compiles the model, runs 403 tests, then ``signoff run`` on
-``lna.toml`` (SIGNOFF PASS, 30 rows with the four rows across the route
-error, and the six fault entries) and on ``lna_core.toml`` (SIGNOFF PASS).
-The table of that run is identical to the sign-off run that the README and
-the datasheet quote. The CPU seconds above are from the tree before the
-routes carried their mutuals, and were not run again.
+The run shared the machine with other jobs (a load near 4), so these figures
+run high against the earlier table (bias 2.4 s and sparams 3.0 s there).
+
+On the tree of the drawn balun (the commit that fits the model's turns ratio),
+``bash .ci/run`` on a clean clone with an empty HOME took 6 min 6 s of wall
+time on 8 cores. It set up the venv, drew the layout and the balun, compiled
+the model, ran 442 tests, then ``signoff run`` on ``balun.toml`` (SIGNOFF
+OPEN, its three 'tool:' items), ``lna.toml`` (SIGNOFF PASS, 32 rows and eight
+fault entries) and ``lna_core.toml`` (SIGNOFF PASS). On the tree of the
+re-centred coils, before the balun was drawn, it took 4 min 29 s with 403
+tests and six fault entries.
 
 Departures from the plan
 ------------------------
 
-* ``Ct`` is 7.4 um square, not 8.8 um, with a 32 pH primary. The smaller
-  share of cmim in the tank holds the ripple at the slow and fast corners of
-  the extracted core.
+* ``Ct`` is 6.0 um square, not 8.8 um, with the drawn balun's 48.5 pH
+  primary. The smaller share of cmim in the tank holds the ripple at the
+  slow and fast corners of the extracted core.
 * The balun centre tap returns through its feed to a ``vss`` terminal of the
   core between ``outp`` and ``outn``, so ``ct`` is not a port of
   ``lna_core``.

@@ -4,29 +4,22 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+import route_trace
+
 # LAYERS
 # from the bottom up, each layer joined to the ones beside it
 STACK = ("metal5", "topvia1", "topmetal1", "topvia2", "topmetal2")
 WINDINGS = {"primary": ("p1", "p2"), "secondary": ("outp", "ct", "outn")}
 
 
-class TraceError(ValueError):
-    pass
+TraceError = route_trace.TraceError
 
 
 class Extraction:
     """The balun's metal as nets, with its TopMetal2 labels."""
 
     def __init__(self, path, layers, label_type):
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise TraceError(f"{path} can't be read: {error}") from error
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise TraceError(f"{path} holds {len(tops)} top cells, not one")
-        top = tops[0]
+        self.layout, top = route_trace.read_top(path)
         self.dbu = self.layout.dbu
 
         self.labels = {}
@@ -56,25 +49,10 @@ class Extraction:
             raise TraceError(f"{path} holds no metal")
 
     def net(self, label):
-        """The net under every TopMetal2 label of that name."""
-        points = self.labels.get(label)
-        if not points:
-            raise TraceError(f"no TopMetal2 label {label}")
-        nets = {}
-        for point in points:
-            net = self.l2n.probe_net(self.regions["topmetal2"], point)
-            if net is None:
-                raise TraceError(f"label {label} at {self.where(kdb.Box(point, point))} is on no TopMetal2")
-            nets[net.cluster_id] = net
-        if len(nets) > 1:
-            raise TraceError(f"the labels {label} lie on {len(nets)} nets")
-        return next(iter(nets.values()))
+        return route_trace.labelled_net(self, self.regions["topmetal2"], label)
 
     def where(self, box):
-        d = self.dbu
-        if box.width() == 0 and box.height() == 0:
-            return f"({box.left * d:.3f}, {box.bottom * d:.3f})"
-        return f"({box.left * d:.3f}, {box.bottom * d:.3f})-({box.right * d:.3f}, {box.top * d:.3f})"
+        return route_trace.place(box, self.dbu)
 
 
 def trace(path, layers, label_type):

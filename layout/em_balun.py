@@ -1,13 +1,9 @@
 import argparse
 import csv
 import math
-import multiprocessing
-import os
 import re
-import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import balun  # noqa: E402
+import em_setup  # noqa: E402
 import inductance  # noqa: E402
 
 FREQUENCIES = (20e9, 40e9, 60.5e9, 80e9, 100e9)
@@ -27,16 +24,11 @@ GENERATED = ROOT / "netlist/balun_em.sp"
 PORTS = (("p1", "p2"), ("outp", "ct"), ("ct", "outn"))
 PRIMARY_NETS = {"p1", "p2"}
 
-# STACK AND BOX, in um
+# BOX, in um
 # Walls 20 um from the metal under a lid at 40 um read Lp 2.5 % low. Walls 60 um out
 # under a lid at 100 um read 0.5 % above these, and so did 100 um of silicon.
-OXIDE_TOP = 16.0
 AIR_TOP = 70.0
-SUBSTRATE = 30.0
 MARGIN = 40.0
-OXIDE_PERMITTIVITY = 4.1
-SILICON_PERMITTIVITY = 11.9
-SILICON_CONDUCTIVITY = 5.0      # 20 ohm cm
 PORT_IMPEDANCE = 10.0
 FAR_SIZE = 15.0                 # largest element away from the metal
 GROWTH = 5.0                    # element growth away from the metal
@@ -406,24 +398,9 @@ def build(drawn, mesh, frequencies):
     def place(x, y, z):
         return ((x - x_origin) * UM, y * UM, z * UM)
 
-    model = em.Simulation(f"balun_{mesh:g}".replace(".", "p"))
-
-    # EMerge scales any |S| above 1 down to 1 by default, which would hide a solve
-    # that makes energy, so S is kept as solved.
-    model.settings.mw_cap_sp_single = False
-    model.settings.mw_cap_sp_col = False
-    model.settings.size_check = False
-
-    silicon = em.Material(er=SILICON_PERMITTIVITY, cond=SILICON_CONDUCTIVITY, name="silicon")
-    oxide = em.Material(er=OXIDE_PERMITTIVITY, name="oxide")
+    model = em_setup.simulation(em, f"balun_{mesh:g}".replace(".", "p"))
     metals = {layer: em.Material(cond=value, name=layer) for layer, value in CONDUCTIVITY.items()}
-
-    width, depth = (right - left) * UM, (back - front) * UM
-    substrate = em.geo.Box(width, depth, SUBSTRATE * UM, place(left, front, -SUBSTRATE), name="substrate")
-    substrate.set_material(silicon)
-    dielectric = em.geo.Box(width, depth, OXIDE_TOP * UM, place(left, front, 0.0), name="oxide")
-    dielectric.set_material(oxide)
-    air = em.geo.Box(width, depth, (AIR_TOP - OXIDE_TOP) * UM, place(left, front, OXIDE_TOP), name="air")
+    substrate, dielectric, air = em_setup.stack(em, place, left, front, right, back, AIR_TOP)
 
     # WINDINGS
     # Each winding is one solid, because gmsh failed on a Metal5 underpass meshed
@@ -490,9 +467,7 @@ def build(drawn, mesh, frequencies):
 
 def solve(drawn, mesh, frequencies):
     model, tetrahedra = build(drawn, mesh, frequencies)
-    if tetrahedra > MOST_TETRAHEDRA:
-        raise RuntimeError(f"{tetrahedra} tetrahedra at {mesh} um is more than {MOST_TETRAHEDRA}, "
-                           "which would take too much memory")
+    em_setup.check_size(tetrahedra, mesh, MOST_TETRAHEDRA)
 
     # One frequency at a time, because EMerge otherwise assembles every matrix of
     # the sweep before the first solve.
@@ -503,21 +478,6 @@ def solve(drawn, mesh, frequencies):
     scattering = [[[complex(grid.S(row + 1, column + 1)[index]) for column in range(count)] for row in range(count)]
                   for index in range(len(solved))]
     return solved, scattering, tetrahedra
-
-
-def solve_apart(*case):
-    """Solves one case in a process of its own, so that the memory EMerge and the solver
-    hold is given back between cases, and a crash in gmsh or the solver fails that case."""
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(1, mp_context=context, max_tasks_per_child=1) as pool:
-        return pool.submit(solve, *case).result()
-
-
-def peak_memory():
-    """Peak resident memory of this process or any of its cases, in GB."""
-    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
-    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
-    return max(own, children) * 1024 / 1e9
 
 
 # RESULTS
@@ -701,11 +661,7 @@ def main():
     args.folder = args.folder.resolve()
     args.folder.mkdir(parents=True, exist_ok=True)
 
-    # Each case reads its thread counts and EMerge folder on import, in its own process.
-    for variable in ("MKL_NUM_THREADS", "NUMBA_NUM_THREADS"):
-        os.environ[variable] = str(args.threads)
-    os.environ["OMP_NUM_THREADS"] = os.environ["OPENBLAS_NUM_THREADS"] = "1"
-    os.environ["EMERGE_BASE_PATH"] = str(args.folder)
+    em_setup.threads(args.threads, args.folder)
 
     started = time.monotonic()
     drawn = balun.draw()
@@ -718,7 +674,7 @@ def main():
     for mesh, frequencies in runs:
         begun = time.monotonic()
         try:
-            solved, scattering, tetrahedra = solve_apart(drawn, mesh, frequencies)
+            solved, scattering, tetrahedra = em_setup.solve_apart(solve, drawn, mesh, frequencies)
         except Exception as error:
             print(f"em_balun: the {mesh} um mesh did not solve: {error}", file=sys.stderr)
             return 1
@@ -731,7 +687,7 @@ def main():
         if faults:
             break
 
-    peak = peak_memory()
+    peak = em_setup.peak_memory()
     text = table(cases, estimate, time.monotonic() - started, peak)
     write_csv(cases, args.folder / "balun.csv")
     (args.folder / "balun.txt").write_text(text + "\n")

@@ -1,18 +1,15 @@
 import argparse
 import csv
 import math
-import multiprocessing
-import os
-import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
+import em_setup  # noqa: E402
 import floorplan  # noqa: E402
 import inductance  # noqa: E402
 import routes  # noqa: E402
@@ -21,14 +18,9 @@ COIL = "lg"
 FREQUENCIES = (10e9, 20e9, 40e9, 60.5e9, 80e9, 100e9)
 CENTRE = 60.5e9
 
-# STACK AND BOX, in um
-OXIDE_TOP = 16.0
+# BOX, in um
 AIR_TOP = 40.0
-SUBSTRATE = 30.0
 MARGIN = 20.0
-OXIDE_PERMITTIVITY = 4.1
-SILICON_PERMITTIVITY = 11.9
-SILICON_CONDUCTIVITY = 5.0      # 20 ohm cm
 TOPMETAL2_CONDUCTIVITY = 3.0e7  # about 11 mohm/sq at 3 um
 PORT_IMPEDANCE = 5.0
 FAR_SIZE = 5.0                  # largest element away from the metal
@@ -207,24 +199,10 @@ def solve(loop, mesh, plate=False, lossless=False):
         return ((x - x_origin) * UM, (y - y_origin) * UM, z * UM)
 
     name = f"lg_{'plate' if plate else 'drawn'}{'_pec' if lossless else ''}_{mesh:g}".replace(".", "p")
-    model = em.Simulation(name)
-
-    # EMerge scales any |S| above 1 down to 1 by default, which would hide a solve
-    # that makes energy, so S11 is kept as solved.
-    model.settings.mw_cap_sp_single = False
-    model.settings.mw_cap_sp_col = False
-    model.settings.size_check = False
-
-    silicon = em.Material(er=SILICON_PERMITTIVITY, cond=SILICON_CONDUCTIVITY, name="silicon")
-    oxide = em.Material(er=OXIDE_PERMITTIVITY, name="oxide")
+    model = em_setup.simulation(em, name)
     metal = em.Material(cond=TOPMETAL2_CONDUCTIVITY, name="topmetal2")
-
-    width, depth = (right - left) * UM, (back - front) * UM
-    substrate = em.geo.Box(width, depth, SUBSTRATE * UM, place(left, front, -SUBSTRATE), name="substrate")
-    substrate.set_material(silicon)
-    dielectric = em.geo.Box(width, depth, OXIDE_TOP * UM, place(left, front, 0.0), name="oxide")
-    dielectric.set_material(oxide)
-    air = em.geo.Box(width, depth, (AIR_TOP - OXIDE_TOP) * UM, place(left, front, OXIDE_TOP), name="air")
+    substrate, dielectric, air = em_setup.stack(em, place, left, front, right, back, AIR_TOP)
+    width = (right - left) * UM
 
     bars = [em.geo.Box((x1 - x0) * UM, (y1 - y0) * UM, thickness * UM, place(x0, y0, bottom))
             for x0, y0, x1, y1 in boxes]
@@ -264,9 +242,7 @@ def solve(loop, mesh, plate=False, lossless=False):
     model.generate_mesh()
 
     tetrahedra = model.mesh.n_tets
-    if tetrahedra > MOST_TETRAHEDRA:
-        raise RuntimeError(f"{tetrahedra} tetrahedra at {mesh} um is more than {MOST_TETRAHEDRA}, "
-                           "which would take too much memory")
+    em_setup.check_size(tetrahedra, mesh, MOST_TETRAHEDRA)
 
     # One frequency at a time, because EMerge otherwise assembles every matrix of
     # the sweep before the first solve, which took over 14 GB at 78k tetrahedra.
@@ -352,21 +328,6 @@ def write_csv(results, path):
                                  f"{row['inductance'] * 1e12:.4f}", f"{row['q']:.3f}"])
 
 
-def solve_apart(*case):
-    """Solves one case in a process of its own, so that the memory EMerge and the solver
-    hold is given back between cases, and a crash in gmsh or the solver fails that case."""
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(1, mp_context=context, max_tasks_per_child=1) as pool:
-        return pool.submit(solve, *case).result()
-
-
-def peak_memory():
-    """Peak resident memory of this process or any of its cases, in GB."""
-    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
-    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
-    return max(own, children) * 1024 / 1e9
-
-
 def main():
     parser = argparse.ArgumentParser(
         description="Solves the Lg terminal columns and feed with EMerge and sets the loop inductance "
@@ -386,11 +347,7 @@ def main():
     args.folder = args.folder.resolve()
     args.folder.mkdir(parents=True, exist_ok=True)
 
-    # Each case reads its thread counts and EMerge folder on import, in its own process.
-    for variable in ("MKL_NUM_THREADS", "NUMBA_NUM_THREADS"):
-        os.environ[variable] = str(args.threads)
-    os.environ["OMP_NUM_THREADS"] = os.environ["OPENBLAS_NUM_THREADS"] = "1"
-    os.environ["EMERGE_BASE_PATH"] = str(args.folder)
+    em_setup.threads(args.threads, args.folder)
 
     started = time.monotonic()
     loop = draw_loop()
@@ -409,7 +366,7 @@ def main():
     for label, mesh, plate, lossless in cases:
         begun = time.monotonic()
         try:
-            frequencies, impedances, tetrahedra = solve_apart(loop, mesh, plate, lossless)
+            frequencies, impedances, tetrahedra = em_setup.solve_apart(solve, loop, mesh, plate, lossless)
         except Exception as error:
             print(f"em_route: {label} at {mesh} um did not solve: {error}", file=sys.stderr)
             return 1
@@ -422,7 +379,7 @@ def main():
                             seconds=time.monotonic() - begun))
         faults += check(f"{label} at {mesh} um", rows, expected, lossless)
 
-    text = table(results, closed, time.monotonic() - started, peak_memory())
+    text = table(results, closed, time.monotonic() - started, em_setup.peak_memory())
     write_csv(results, args.folder / "lg_route.csv")
     (args.folder / "lg_route.txt").write_text(text + "\n")
     print(text)

@@ -57,19 +57,48 @@ SUPPLY = ("vdd", "vcas", "vdd3")
 
 
 # EXTRACTION
+# Both traces, of the core and of the balun, read their GDS, find a terminal's net
+# and name a place the same way.
+def place(box, dbu):
+    if box.width() == 0 and box.height() == 0:
+        return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f})"
+
+
+def read_top(path):
+    """The layout of a GDS and its one top cell."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TraceError(f"{path} can't be read: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise TraceError(f"{path} holds {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def labelled_net(extraction, region, name):
+    """The net under every TopMetal2 label of that name."""
+    points = extraction.labels.get(name)
+    if not points:
+        raise TraceError(f"no TopMetal2 label {name}")
+    nets = {}
+    for point in points:
+        net = extraction.l2n.probe_net(region, point)
+        if net is None:
+            raise TraceError(f"label {name} at {place(kdb.Box(point, point), extraction.dbu)} is on no TopMetal2")
+        nets[net.cluster_id] = net
+    if len(nets) > 1:
+        raise TraceError(f"the labels {name} lie on {len(nets)} nets")
+    return next(iter(nets.values()))
+
+
 class Extraction:
     """The core's metal from Metal1 to TopMetal2 as nets, with its TopMetal2 labels and device footprints."""
 
     def __init__(self, path):
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise TraceError(f"{path} can't be read: {error}") from error
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise TraceError(f"{path} holds {len(tops)} top cells, not one")
-        top = tops[0]
+        self.layout, top = read_top(path)
         self.dbu = self.layout.dbu
         self.devices(top)
         self.labels = {}
@@ -134,28 +163,13 @@ class Extraction:
         return kdb.Box(self.units(bar.x0), self.units(bar.y0), self.units(bar.x1), self.units(bar.y1))
 
     def net(self, name):
-        """The net under every TopMetal2 label of that name."""
-        points = self.labels.get(name)
-        if not points:
-            raise TraceError(f"no TopMetal2 label {name}")
-        nets = {}
-        for point in points:
-            net = self.l2n.probe_net(self.metal["topmetal2"], point)
-            if net is None:
-                raise TraceError(f"label {name} at {self.where(kdb.Box(point, point))} is on no TopMetal2")
-            nets[net.cluster_id] = net
-        if len(nets) > 1:
-            raise TraceError(f"the labels {name} lie on {len(nets)} nets")
-        return next(iter(nets.values()))
+        return labelled_net(self, self.metal["topmetal2"], name)
 
     def shapes(self, net, layer):
         return self.l2n.shapes_of_net(net, self.metal[layer], True)
 
     def where(self, box):
-        d = self.dbu
-        if box.width() == 0 and box.height() == 0:
-            return f"({box.left * d:.3f}, {box.bottom * d:.3f})"
-        return f"({box.left * d:.3f}, {box.bottom * d:.3f})-({box.right * d:.3f}, {box.top * d:.3f})"
+        return place(box, self.dbu)
 
 
 def describe(bar):

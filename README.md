@@ -1,6 +1,6 @@
 # 57 to 64 GHz LNA for IHP SG13G2
 
-This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG13G2. It takes a single-ended input from a 50 ohm pad and drives 100 ohm differential through a 1:2 balun. Stage one is a degenerated cascode whose load (Ld1, damped by the rppd `Rd1`) resonates near 57 GHz in the assembled amplifier. Stage two is a capacitively coupled, degenerated common-emitter whose balun primary, resonated by the cap_cmim `Ct`, peaks near 64 GHz. The two tanks are stagger tuned, so the product of the two responses is flat across 57 to 64 GHz. A loopback test mode injects a tone from the transmit path and reads it on a DC detector, so a production tester can check the gain without mm-wave instruments.
+This IP is a two-stage npn13G2 low-noise amplifier for the 60 GHz band on IHP SG13G2. It takes a single-ended input from a 50 ohm pad and drives 100 ohm differential through a 1:2 balun. Stage one is a degenerated cascode whose load (Ld1, damped by the rppd `Rd1`) resonates near 59 GHz in the assembled amplifier. Stage two is a capacitively coupled, degenerated common-emitter whose balun primary, resonated by the cap_cmim `Ct`, peaks near 65 GHz. The two tanks are stagger tuned, so the product of the two responses is flat across 57 to 64 GHz. A loopback test mode injects a tone from the transmit path and reads it on a DC detector, so a production tester can check the gain without mm-wave instruments.
 
 ```
   tx ── Msw ── Ccpl ──┐    Mterm to vss (te)
@@ -30,51 +30,53 @@ Every figure below is from `signoff run signoff/lna.toml` on this tree, with `ln
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Gain, lowest 57 to 64 GHz (dB) | at least 10 | 17.31 | 12.69 | 15.23 | 19.14 |
-| Gain ripple (dB) | at most 3 | 0.87 | 1.86 | 1.62 | 1.73 |
-| Noise figure, highest (dB) | at most 6.5 | 3.94 | 5.53 | 3.95 | 2.90 |
-| S11, highest (dB) | at most -7 | -15.16 | -10.92 | -12.40 | -9.65 |
-| K, lowest 1 to 100 GHz | above 1 | 11.46 | 17.25 | 12.61 | 7.64 |
-| Delta, highest 1 to 100 GHz | below 1 | 0.910 | 0.908 | 0.910 | 0.912 |
-| Supply power (mW) | at most 20, tt | 17.95 |  |  |  |
-| Test-mode gain error (dB) | at most 2 | 0.37 | 0.18 | 0.15 | 0.85 |
-| Loading by disabled test blocks (dB) | at most 0.3 | 0.072 | 0.045 | 0.034 | 0.095 |
+| Gain, lowest 57 to 64 GHz (dB) | at least 10 | 16.88 | 12.45 | 14.82 | 18.36 |
+| Gain ripple (dB) | at most 3 | 0.77 | 1.60 | 1.48 | 1.95 |
+| Noise figure, highest (dB) | at most 6.5 | 4.02 | 5.61 | 4.02 | 2.95 |
+| S11, highest (dB) | at most -7 | -15.13 | -11.20 | -12.81 | -9.70 |
+| K, lowest 1 to 100 GHz | above 1 | 10.07 | 16.52 | 11.74 | 6.46 |
+| Delta, highest 1 to 100 GHz | below 1 | 0.900 | 0.897 | 0.900 | 0.901 |
+| Supply power (mW) | at most 20, tt | 17.94 |  |  |  |
+| Test-mode gain error (dB) | at most 2 | 0.38 | 0.19 | 0.16 | 0.87 |
+| Loading by disabled test blocks (dB) | at most 0.3 | 0.057 | 0.026 | 0.068 | 0.084 |
 | Q1 VCE (V) | at least 0.4 | 0.661 | 0.635 | 0.549 | 0.697 |
-| Tone gain in transient, 60.5 GHz (dB) | at least 10 | 18.15 | 13.98 | 16.44 | 20.74 |
-| Ringing in the quiet interval (mV, project row) | at most 1 | 0.032 | 0.153 | 0.177 | 0.010 |
-| Q3 VCE (V, project row) | at most 1.4 | 1.181 | 1.142 | 1.166 | 1.218 |
-| Stage-one load resonance (GHz, project row) | 55 to 59, tt | 58.5 |  |  |  |
-| Balun resonance (GHz, project row) | 63 to 68, tt | 64.5 |  |  |  |
-| K with every core route raised by half (project row) | above 1, fast_cold | | | | 3.99 |
-| Gain, lowest, every core route at 0.7 and 1.4 times (dB, project row) | at least 10, slow_hot | | 12.67 (0.7) | | |
-| Gain ripple, every core route at 0.7 and 1.4 times (dB, project row) | at most 3, slow_hot and fast_cold | | 2.37 (1.4) | | 2.21 (0.7) |
-| S11, highest, every core route at 0.7 and 1.4 times (dB, project row) | at most -7, slow_hot and fast_cold | | -9.46 (1.4) | | -9.42 (1.4) |
-| Noise figure, highest, every core route at 0.7 and 1.4 times (dB, project row) | at most 6.5, slow_hot | | 5.57 (0.7) | | |
+| Tone gain in transient, 60.5 GHz (dB) | at least 10 | 17.66 | 13.62 | 15.97 | 20.13 |
+| Ringing in the quiet interval (mV, project row) | at most 1 | 0.032 | 0.153 | 0.177 | 0.011 |
+| Q3 VCE (V, project row) | at most 1.4 | 1.179 | 1.140 | 1.164 | 1.216 |
+| Stage-one load resonance (GHz, project row) | 55 to 59, tt | 58.75 |  |  |  |
+| Balun resonance (GHz, project row) | 63 to 68, tt | 65.0 |  |  |  |
+| K with every core route raised by half (project row) | above 1, fast_cold | | | | 3.19 |
+| Gain, lowest, every core route at 0.7 and 1.4 times (dB, project row) | at least 10, slow_hot | | 12.30 (0.7) | | |
+| Gain ripple, every core route at 0.7 and 1.4 times (dB, project row) | at most 3, slow_hot and fast_cold | | 2.07 (1.4) | | 2.40 (0.7) |
+| S11, highest, every core route at 0.7 and 1.4 times (dB, project row) | at most -7, slow_hot and fast_cold | | -9.75 (1.4) | | -9.50 (1.4) |
+| Noise figure, highest, every core route at 0.7 and 1.4 times (dB, project row) | at most 6.5, slow_hot | | 5.73 (0.7) | | |
+| Gain, lowest, every balun coupling 0.1 lower (dB, project row) | at least 10, slow_hot | | 11.99 | | |
+| Gain ripple, every balun coupling 0.1 lower (dB, project row) | at most 3, slow_hot and fast_cold | | 2.13 | | 2.42 |
 
-The last four rows hold every core route at 0.7 and at 1.4 times its computed value, the two ends of the closed form's error. Each gives the worse of the two at its corner, with that scale in brackets.
+The four rows across the route error hold every core route at 0.7 and at 1.4 times its computed value, the two ends of the closed form's error. Each gives the worse of the two at its corner, with that scale in brackets. The last two rows hold the balun's three couplings each 0.1 below the EM figure of the drawn balun.
 
 The mismatch rows, with fixed seeds, in the same run:
 
 | Row | Corner | Samples | Range | Limit |
 |---|---|---|---|---|
-| Gain, lowest (dB) | tt | 20 | 16.05 to 17.88 | at least 10 |
-| Gain, lowest (dB, project row) | slow_hot | 20 | 11.30 to 13.50 | at least 10 |
-| Test-mode gain error (dB) | tt | 8 | 0.20 to 0.53 | at most 2 |
-| Test-mode gain error (dB, project row) | fast_cold | 8 | 0.70 to 1.00 | at most 2 |
-| Q1 VCE (V) | slow_cold | 20 | 0.531 to 0.560 | at least 0.4 |
-| Q3 VCE (V) | fast_cold | 20 | 1.141 to 1.289 | at most 1.4 |
-| Noise figure, highest (dB) | slow_hot | 20 | 5.42 to 5.70 | at most 6.5 |
+| Gain, lowest (dB) | tt | 20 | 15.65 to 17.32 | at least 10 |
+| Gain, lowest (dB, project row) | slow_hot | 20 | 11.73 to 13.82 | at least 10 |
+| Test-mode gain error (dB) | tt | 8 | 0.23 to 0.46 | at most 2 |
+| Test-mode gain error (dB, project row) | fast_cold | 8 | 0.70 to 0.97 | at most 2 |
+| Q1 VCE (V) | slow_cold | 20 | 0.544 to 0.559 | at least 0.4 |
+| Q3 VCE (V) | fast_cold | 20 | 1.150 to 1.302 | at most 1.4 |
+| Noise figure, highest (dB) | slow_hot | 20 | 5.53 to 5.82 | at most 6.5 |
 
 The Verilog-A model (`model/lna.va`) is fitted by its bench to block runs on the extracted core at each corner, in the same run. Its rows:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Peak gain, model less transistors (dB) | at most 1 | 0.063 | 0.132 | 0.079 | 0.110 |
-| Input 1 dB compression, 60.5 GHz (dBm, stretch, model) | at least -25 | -17.0 | -15.2 | -17.3 | -18.5 |
-| Noise-figure spread 57 to 64 GHz (dB, stretch, model) | at most 1 | 0.43 | 0.81 | 0.53 | 0.25 |
-| Balun load peak less stage-one load peak (GHz, project row, model) | at least 2, tt | 4.0 |  |  |  |
+| Peak gain, model less transistors (dB) | at most 1 | 0.143 | 0.055 | 0.109 | 0.039 |
+| Input 1 dB compression, 60.5 GHz (dBm, stretch, model) | at least -25 | -15.5 | -14.2 | -16.1 | -16.7 |
+| Noise-figure spread 57 to 64 GHz (dB, stretch, model) | at most 1 | 0.29 | 0.55 | 0.39 | 0.15 |
+| Balun load peak less stage-one load peak (GHz, project row, model) | at least 2, tt | 3.25 |  |  |  |
 
-On the transistors at tt, `make compression` gives an input 1 dB compression point of -14.8 dBm, so the model's figure is conservative.
+On the transistors at tt, `make compression` gives an input 1 dB compression point of -13.9 dBm, so the model's figure is conservative.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics as min, typical and max, the tester procedure, and how to compile and use the model. The plots are from `make plots` at the four corners, on the extracted core.
 
