@@ -969,9 +969,9 @@ compression 24.3
 The run shared the machine with other jobs (a load near 4), so these figures
 run high against the earlier table (bias 2.4 s and sparams 3.0 s there).
 
-On the tree of the drawn balun (the commit that fits the model's turns ratio),
-``bash .ci/run`` on a clean clone with an empty HOME took 6 min 6 s of wall
-time on 8 cores. It set up the venv, drew the layout and the balun, compiled
+On the tree of the drawn balun, ``bash .ci/run`` on a clean clone with an
+empty HOME took 5 min 28 s of wall time on 8 cores (and 6 min 6 s on the
+commit before these figures went into the documents). It set up the venv, drew the layout and the balun, compiled
 the model, ran 442 tests, then ``signoff run`` on ``balun.toml`` (SIGNOFF
 OPEN, its three 'tool:' items), ``lna.toml`` (SIGNOFF PASS, 32 rows and eight
 fault entries) and ``lna_core.toml`` (SIGNOFF PASS). On the tree of the
