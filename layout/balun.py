@@ -26,7 +26,7 @@ CUTS = {
 # primary coupled at k 0.48 and 0.41 to its halves in the EM solve, too loose for
 # the rows. Each secondary half is half of the upper turn and half of the lower
 # one, so both halves see the primary alike.
-SIDE = 46.0               # outer side of all three turns; sets the primary near 40 pH
+SIDE = 46.0               # outer side of all three turns; sets the primary (48.5 pH solved)
 WIDTH = 12.0              # every turn; the strips at the change-over need two 5 um halves
 RUN = 6.5                 # leads below the windings, so the TopMetal2 landings clear the turns
 PRIMARY_SLOT = 8.0        # primary ends, near the corner that faces c3 and vdd3

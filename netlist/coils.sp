@@ -57,7 +57,7 @@ rre3 me3 ne3 {routes*route_e3*w0/12}
 lrvss_e3 vss mvss_e3 {routes*route_vss_e3}
 rrvss_e3 mvss_e3 nvsse3 {routes*route_vss_e3*w0/12}
 xle3 ne3 nvsse3 vss coil l=17.25p feed={feed_le3}
-* with Ct and its winding capacitance the primary resonates near 64.5 GHz, loaded
+* with Ct and its winding capacitance the primary resonates near 65 GHz, loaded
 * through the drawn coupling by the 100 ohm load
 lrc3 c3 mc3 {routes*route_c3}
 rrc3 mc3 nc3 {routes*route_c3*w0/12}
