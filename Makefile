@@ -110,8 +110,9 @@ coupler-table: setup layout
 	$(PYTHON) benches/loopback.py --table $(RUNS)/lna.sim.loopback/spec/loopback/tt data/coupler_table.csv
 
 # COIL RE-CENTRE, OUTSIDE CI
-# Replays the sparams, noise and stage runs with other windings, at both ends of the
-# route error. The best point is rounded into netlist/coils.sp by hand.
+# Replays the sparams, noise and stage runs with other windings and Ct, at both ends
+# of the route error. The best point is rounded by hand into netlist/coils.sp, and
+# Ct into layout/lna_core.py and netlist/stage2.sp.
 RETUNE := $(RUNS)/retune
 retune: setup layout
 	$(SIGNOFF) sim signoff/lna.toml sparams --corner $(CORNERS) --samples 0 -j 4 --at routes=0.7,1,1.4 --out $(RETUNE)/sparams

@@ -460,7 +460,10 @@ over ``Ct``, Ld1, Le3 and Lint (40 points, replaying copies of the
 the stage runs at tt) scored the worst ripple with penalties below 12.3 dB
 of gain, above -9.5 dB of S11, outside 55.5 to 58.5 GHz (stage one) or 63.5
 to 67.5 GHz (balun), below 11 dB of gain or above 2.8 dB of ripple at the
-lower coupling. Its best point was rounded to ``Ct`` 6.0 um square (from
+lower coupling. The search ran from a scratch script on the method of
+``tools/retune.py``, and that script is not kept. ``make retune`` now sets
+``Ct`` as well as the windings, but it was not run on this tree and does not
+replay the runs at the lower coupling. Its best point was rounded to ``Ct`` 6.0 um square (from
 7.4 um), Ld1 33 pH (from 37.5 pH) and Le3 17.25 pH (from 16.5 pH), with Lg,
 Le1 and Lint unchanged. ``Ct`` is drawn, so the core went through layout,
 LVS and extraction again, and the test-mode tables were taken again. The
