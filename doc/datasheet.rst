@@ -187,6 +187,11 @@ Operating conditions
        mode in 25 ohm, and 20 fF a side
    * - ``te``
      - 0 V in normal mode, ``vdd`` in test mode
+   * - Feed of ``vdd`` and ``te``
+     - each through a bond wire of 1 nH and 0.5 ohm with a 50 fF pad
+       (``benches/bondwire.sp``). Every figure of this datasheet and the
+       model's fit are taken with this feed. A stiffer supply raises the gain
+       and changes the ripple, so another feed needs its own run.
 
 The IP is signed off at the four corners of the lock file. Process is given as
 MOS, resistor, capacitor and HBT model corner.
@@ -379,10 +384,13 @@ Stagger tuning
 ~~~~~~~~~~~~~~
 
 The stage benches inject a current at ``c2`` or ``c3`` of the whole amplifier
-and read the peak of the impedance there. The two project rows hold at tt
-only, and the other corners are given to show how far the corners move both
-tanks together. From the ``stage1`` and ``stage2`` benches of the datasheet
-run.
+and read the peak of the impedance there. For ``c3`` the stage-two bench holds
+``c2`` with a low-impedance drive, 100 pF from a source at 0 V DC, so that the
+peak is the balun primary's own. With ``c2`` left free, the impedance at
+``c3`` peaks near stage one's resonance instead, because stage one's tank
+shows through Q3. The two project rows hold at tt only, and the other corners
+are given to show how far the corners move both tanks together. From the
+``stage1`` and ``stage2`` benches of the datasheet run.
 
 .. list-table::
    :header-rows: 1
@@ -748,14 +756,19 @@ The window is derived from two rows of the specification:
 We take the full 2 dB of the second row as the error allowance, because it is
 the bound that sign-off holds at every corner and over mismatch. A die whose
 gain meets 10 dB then reads at least 10 - 2 = 8 dB, so the window rejects no
-such die. The simulated errors sit inside the allowance with room to spare:
+such die. The simulated errors sit inside the allowance:
 
 * 0.16 to 0.87 dB over the four corners (datasheet run, table above),
 * 0.23 to 0.46 dB over 8 mismatch samples at tt and 0.70 to 0.97 dB over 8 at
   fast_cold (``signoff run
   signoff/lna.toml``, from the README, section Results),
-* 1.43 dB at worst at the crossings, with ss HBT and bcs passives (``make
-  crossings``, from the design notes, section Crossings),
+* 1.43 dB at worst at the crossings, with ss HBT and bcs passives at
+  1.425 V and 85 C, the one supply and temperature at which that pairing was
+  run (``make crossings``, from the design notes, section Crossings). The
+  same pairing at 1.575 V and -20 C comes close to the 2 dB allowance, and
+  with mismatch it can pass it, because the k and coupler tables are taken
+  at tt. The allowance is a row that sign-off holds at the four corners, not
+  at this pairing,
 * 0.34 dB at worst with ``te`` read 10 mV apart at slow_hot, and 0.88 dB at
   worst for any drift case at fast_cold (``make drift``, below), with the load
   at its nominal value.
@@ -866,7 +879,10 @@ Extraction
 The model bench (``model`` in ``signoff/lna.toml``) runs five blocks of the
 extracted amplifier at the corner it is given, fits the model to them, compiles
 ``model/lna.va`` with OpenVAF in its own run folder and runs the model. Nothing
-is kept between runs.
+is kept between runs. Every block run feeds ``vdd`` and ``te`` through the
+bond wire and pad of the Operating conditions, so the model is fitted to the
+amplifier with that feed; a stiffer supply raises the gain and changes the
+ripple, and another feed needs its own fit.
 
 .. list-table::
    :header-rows: 1

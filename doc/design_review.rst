@@ -325,7 +325,8 @@ Review of the core redrawn for its coils
 
 The core redrawn for its coils was read again, with its route table and
 generated route file, the coils netlist, the new rows and faults, and a clean
-CI run. Findings F1 to F7 came from it. F1 to F3 and F6 concern the core
+CI run. Findings F1 to F7 came from it, and F8 from a later check of the
+datasheet's statements. F1 to F3 and F6 concern the core
 routes and F7 the balun's coupling, and they are covered below. F4 (the test
 window at stated test conditions) and F5 (overdrive) are not addressed yet
 and have no row here. The runs named below are on the extracted core.
@@ -415,3 +416,10 @@ and have no row here. The runs named below are on the extracted core.
        planted short); ``tests/test_em_balun.py`` (the generated file must
        name the geometry drawn now); fault ``balun_coupling_swap``; the
        solve recorded in ``doc/notes.rst``.
+   * - F8
+     - The datasheet gave the crossing error without its supply and
+       temperature, the balun resonance without the held ``c2``, and no
+       supply feed.
+     - minor
+     - Each statement now names its condition.
+     - Documents only, with no new run.
