@@ -189,8 +189,8 @@ Operating conditions
      - 0 V in normal mode, ``vdd`` in test mode
    * - Feed of ``vdd`` and ``te``
      - each through a bond wire of 1 nH and 0.5 ohm with a 50 fF pad
-       (``benches/bondwire.sp``). Every figure of this datasheet and the
-       model's fit are taken with this feed. A stiffer supply raises the gain
+       (``benches/bondwire.sp``). Every bench figure of this datasheet and
+       the model's fit are taken with this feed. A stiffer supply raises the gain
        and changes the ripple, so another feed needs its own run.
 
 The IP is signed off at the four corners of the lock file. Process is given as
@@ -756,7 +756,7 @@ The window is derived from two rows of the specification:
 We take the full 2 dB of the second row as the error allowance, because it is
 the bound that sign-off holds at every corner and over mismatch. A die whose
 gain meets 10 dB then reads at least 10 - 2 = 8 dB, so the window rejects no
-such die. The simulated errors sit inside the allowance:
+such die. The errors of the runs below sit inside the allowance:
 
 * 0.16 to 0.87 dB over the four corners (datasheet run, table above),
 * 0.23 to 0.46 dB over 8 mismatch samples at tt and 0.70 to 0.97 dB over 8 at

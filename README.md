@@ -26,7 +26,7 @@ The coils and the balun are lumped models with a Q of 12 at 60.5 GHz over the wi
 
 ## Results
 
-Every figure below is from `signoff run signoff/lna.toml` on this tree, with `lna_core` and its reference `reference_core` drawn by `layout/lna_core.py` and simulated as Magic extracted them (capacitance only). The coils and the balun are schematic models by design, which is why signoff marks each row "met on the schematic" (see `doc/notes.rst`). The wiring inductance inside the core, which extraction leaves out, the couplings between those routes, and each coil's feed are computed from the drawing and the floor plan by `make layout` (`build/layout/routes.sp` and `build/layout/route_coupling.sp`). Corners are those of the lock file: tt (1.5 V, 27 C), slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425 V, -20 C) and fast_cold (ff, bcs, 1.575 V, -20 C). Every bench, and every block run that the model is fitted to, feeds `vdd` and `te` through a bond wire of 1 nH and 0.5 ohm with a 50 fF pad (`benches/bondwire.sp`), and every figure here is taken with that feed; a stiffer supply raises the gain and changes the ripple, so another feed needs its own run.
+Every figure below is from `signoff run signoff/lna.toml` on this tree, with `lna_core` and its reference `reference_core` drawn by `layout/lna_core.py` and simulated as Magic extracted them (capacitance only). The coils and the balun are schematic models by design, which is why signoff marks each row "met on the schematic" (see `doc/notes.rst`). The wiring inductance inside the core, which extraction leaves out, the couplings between those routes, and each coil's feed are computed from the drawing and the floor plan by `make layout` (`build/layout/routes.sp` and `build/layout/route_coupling.sp`). Corners are those of the lock file: tt (1.5 V, 27 C), slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425 V, -20 C) and fast_cold (ff, bcs, 1.575 V, -20 C). Every bench, and every block run that the model is fitted to, feeds `vdd` and `te` through a bond wire of 1 nH and 0.5 ohm with a 50 fF pad (`benches/bondwire.sp`), and every figure in these tables is taken with that feed; a stiffer supply raises the gain and changes the ripple, so another feed needs its own run.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
